@@ -1,0 +1,258 @@
+namespace eval tamematch {
+    variable grid 0.005
+
+    # DEVICES
+    # Each device names its kind, the kit model it extracts as, and its size bounds in um.
+    variable devices {
+        pnp_05v5 {
+            kind pnp model sky130_fd_pr__pnp_05v5_W3p40L3p40 sizes {{w 3.4 l 3.4}}
+        }
+        nfet_g5v0d10v5 {
+            kind mos model sky130_fd_pr__nfet_g5v0d10v5 wmin 0.42 lmin 0.5
+        }
+        pfet_g5v0d10v5 {
+            kind mos model sky130_fd_pr__pfet_g5v0d10v5 wmin 0.42 lmin 0.5
+        }
+        res_high_po {
+            kind res model sky130_fd_pr__res_high_po widths {0.35 0.69 1.41 2.85 5.73} lmin 0.5
+        }
+        cap_mim_m3_1 {
+            kind cap model sky130_fd_pr__cap_mim_m3_1 wmin 2.0 lmin 2.0 wmax 30.0 lmax 30.0
+        }
+    }
+
+    variable array_keys {device unit pattern dummies ring name}
+    variable ring_keys {ring opening name}
+    variable rings {p n none}
+}
+
+proc tamematch::fail {where key message} {
+    return -code error -errorcode [list TAMEMATCH $key] "$where: key $key: $message"
+}
+
+proc tamematch::read_dict {path} {
+    if {![file readable $path]} {
+        return -code error -errorcode {TAMEMATCH file} "$path: cannot read the dict file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # Comment lines
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} continue
+        append body $line \n
+    }
+
+    if {![string is list $body] || [llength $body] % 2 != 0} {
+        return -code error -errorcode {TAMEMATCH file} \
+            "$path: not a dict of key and value pairs; accepted is a Tcl list of keys and values, with # comment lines"
+    }
+    set seen {}
+    foreach {key value} $body {
+        if {[dict exists $seen $key]} {
+            fail $path $key "given twice; accepted is one value for each key"
+        }
+        dict set seen $key $value
+    }
+    check_dict $seen $path
+    return $seen
+}
+
+proc tamematch::check_dict {d {where dict}} {
+    variable array_keys
+    variable ring_keys
+    variable devices
+    variable rings
+
+    set known [lsort -unique [concat $array_keys $ring_keys]]
+    foreach key [dict keys $d] {
+        if {$key ni $known} {
+            fail $where $key "unknown key; accepted keys are [join $known {, }]"
+        }
+    }
+
+    if {[dict exists $d device]} {
+        set needed $array_keys
+        set kind array
+    } else {
+        set needed $ring_keys
+        set kind ring
+    }
+    foreach key $needed {
+        if {![dict exists $d $key]} {
+            fail $where $key "missing; a cell of kind $kind needs [join $needed {, }]"
+        }
+    }
+    foreach key [dict keys $d] {
+        if {$key ni $needed} {
+            fail $where $key "not accepted in a cell of kind $kind, which takes [join $needed {, }]"
+        }
+    }
+
+    set name [dict get $d name]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail $where name "'$name' is not a cell name; accepted are lower-case letters, digits and _, starting with a letter"
+    }
+    set ring [dict get $d ring]
+    if {$ring ni $rings} {
+        fail $where ring "'$ring' is not a ring type; accepted values are [join $rings {, }]"
+    }
+
+    if {$kind eq "ring"} {
+        if {$ring eq "none"} {
+            fail $where ring "'none' is not accepted for a ring cell; accepted values are p, n"
+        }
+        check_size $where opening [dict get $d opening] {w h} 1.0
+        return $kind
+    }
+
+    set device [dict get $d device]
+    if {![dict exists $devices $device]} {
+        fail $where device "'$device' is not accepted; accepted values are [join [dict keys $devices] {, }]"
+    }
+    check_unit $where $device [dict get $d unit]
+
+    set dummies [dict get $d dummies]
+    if {![string is integer -strict $dummies] || $dummies < 0 || $dummies > 4} {
+        fail $where dummies "'$dummies' is not accepted; accepted values are whole numbers 0 to 4"
+    }
+    if {[dict get $devices $device kind] eq "pnp" && $ring ne "p"} {
+        fail $where ring "'$ring' is not accepted for $device, whose collector is the substrate; accepted value is p"
+    }
+
+    check_pattern $where [dict get $d pattern]
+    return $kind
+}
+
+proc tamematch::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# A size dict holding exactly the given keys, each a number on the grid and at least minimum
+proc tamematch::check_size {where key value names minimum} {
+    if {![string is list $value] || [llength $value] % 2 != 0
+            || [lsort [dict keys $value]] ne [lsort $names]} {
+        fail $where $key "'$value' is not a size; accepted form is {[join [lmap n $names {string cat $n { NUMBER}}] { }]} in um"
+    }
+    foreach n $names {
+        set v [dict get $value $n]
+        if {![string is double -strict $v]} {
+            fail $where $key "$n '$v' is not a number in um"
+        }
+        if {![on_grid $v]} {
+            fail $where $key "$n $v is off the 0.005 um grid; accepted values are multiples of 0.005 um"
+        }
+        if {$v < $minimum} {
+            fail $where $key "$n $v is under the minimum; accepted values are $minimum um or more"
+        }
+    }
+}
+
+proc tamematch::check_unit {where device unit} {
+    variable devices
+    set rule [dict get $devices $device]
+    check_size $where unit $unit {w l} 0.0
+
+    set w [dict get $unit w]
+    set l [dict get $unit l]
+    switch [dict get $rule kind] {
+        pnp {
+            set ok 0
+            foreach size [dict get $rule sizes] {
+                if {abs($w - [dict get $size w]) < 1e-9 && abs($l - [dict get $size l]) < 1e-9} {
+                    set ok 1
+                }
+            }
+            if {!$ok} {
+                fail $where unit "{w $w l $l} is not a size of $device; accepted values are [join [lmap s [dict get $rule sizes] {string cat \{ $s \}}] {, }]"
+            }
+        }
+        res {
+            if {[lsearch -real [dict get $rule widths] $w] < 0} {
+                fail $where unit "w $w is not a width of $device; accepted values are [join [dict get $rule widths] {, }]"
+            }
+            if {$l < [dict get $rule lmin]} {
+                fail $where unit "l $l is under the minimum for $device; accepted values are [dict get $rule lmin] um or more"
+            }
+        }
+        default {
+            if {$w < [dict get $rule wmin]} {
+                fail $where unit "w $w is under the minimum for $device; accepted values are [dict get $rule wmin] um or more"
+            }
+            if {$l < [dict get $rule lmin]} {
+                fail $where unit "l $l is under the minimum for $device; accepted values are [dict get $rule lmin] um or more"
+            }
+            if {[dict exists $rule wmax] && ($w > [dict get $rule wmax] || $l > [dict get $rule lmax])} {
+                fail $where unit "{w $w l $l} is over the maximum for $device; accepted values are up to w [dict get $rule wmax] and l [dict get $rule lmax] um"
+            }
+        }
+    }
+}
+
+proc tamematch::check_pattern {where pattern} {
+    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
+        fail $where pattern "'$pattern' is not a pattern; accepted are rows of capital group letters split by /, with D for a dummy"
+    }
+    set rows [split $pattern /]
+    set width [string length [lindex $rows 0]]
+    foreach row $rows {
+        if {[string length $row] != $width} {
+            fail $where pattern "rows of '$pattern' differ in length; every row must hold $width units"
+        }
+    }
+
+    set groups [pattern_groups $pattern]
+    if {[llength $groups] == 0} {
+        fail $where pattern "'$pattern' has no group; accepted patterns hold at least one letter other than D"
+    }
+
+    # Exact centroid comparison in whole pitch steps, so no rounding can pass a near miss
+    set sums [pattern_sums $pattern]
+    lassign [dict get $sums [lindex $groups 0]] n0 x0 y0
+    foreach g [lrange $groups 1 end] {
+        lassign [dict get $sums $g] n x y
+        if {$x * $n0 != $x0 * $n || $y * $n0 != $y0 * $n} {
+            set first [lindex $groups 0]
+            fail $where pattern "the centroids of groups $first and $g in '$pattern' differ\
+                ([format %.3f [expr {double($x0) / $n0}]],[format %.3f [expr {double($y0) / $n0}]] against\
+                [format %.3f [expr {double($x) / $n}]],[format %.3f [expr {double($y) / $n}]] pitches); accepted patterns\
+                give every group one centroid"
+        }
+    }
+}
+
+# Group letters of a pattern in order, dummies left out
+proc tamematch::pattern_groups {pattern} {
+    set groups {}
+    foreach c [split [string map {/ {}} $pattern] {}] {
+        if {$c ne "D" && $c ni $groups} {
+            lappend groups $c
+        }
+    }
+    return [lsort $groups]
+}
+
+# Per group: unit count and the sums of column and row indices, row 0 at the top
+proc tamematch::pattern_sums {pattern} {
+    set sums {}
+    set r 0
+    foreach row [split $pattern /] {
+        set c 0
+        foreach letter [split $row {}] {
+            if {$letter ne "D"} {
+                if {![dict exists $sums $letter]} {
+                    dict set sums $letter {0 0 0}
+                }
+                lassign [dict get $sums $letter] n x y
+                dict set sums $letter [list [incr n] [incr x $c] [incr y $r]]
+            }
+            incr c
+        }
+        incr r
+    }
+    return $sums
+}

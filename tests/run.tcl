@@ -1,0 +1,71 @@
+# Runs every tests/*.test file. A listed miss is printed but does not fail the run.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root tcl]
+package require tamematch
+
+set passed 0
+set failed 0
+set missed {}
+set failures {}
+
+set misses {}
+if {[file exists tests/misses]} {
+    set handle [open tests/misses r]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match {#*} $line]} {
+            lappend misses [lindex $line 0]
+        }
+    }
+    close $handle
+}
+
+# A test passes when its body returns the expected value; an error is a failure unless expected
+proc test {name body expected {mode exact}} {
+    global passed failed missed failures misses
+    set code [catch {uplevel #0 $body} result]
+    switch $mode {
+        exact { set ok [expr {$code == 0 && $result eq $expected}] }
+        glob { set ok [expr {$code == 0 && [string match $expected $result]}] }
+        error { set ok [expr {$code == 1 && [string match $expected $result]}] }
+    }
+    if {$name in $misses} {
+        if {$ok} {
+            incr failed
+            lappend failures "$name: listed as a miss in tests/misses but passes; remove it from the list"
+        } else {
+            lappend missed $name
+        }
+        return
+    }
+    if {$ok} {
+        incr passed
+    } else {
+        incr failed
+        lappend failures "$name: expected ($mode) '$expected', got [expr {$code ? {error} : {}}] '$result'"
+    }
+}
+
+proc case {path} {
+    return [file join tests cases $path]
+}
+
+source tests/helpers.tcl
+
+foreach file [lsort [glob tests/*.test]] {
+    if {[catch {source $file} message]} {
+        incr failed
+        lappend failures "$file: $message"
+    }
+}
+
+foreach failure $failures {
+    puts "FAIL $failure"
+}
+foreach name $missed {
+    puts "MISS $name (listed in tests/misses)"
+}
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,51 @@
+# tamematch
+
+tamematch is a set of Magic 8.3 Tcl generators for matched layout primitives on the SKY130 thick-oxide devices, and bgr300, a trimmed 300 mV bandgap reference for 3.0 to 3.6 V built only from those primitives. Each primitive is written as a Tcl dict in `cells/`. The generator draws it in Magic and writes its `.mag`, GDS, LEF and a SPICE subcircuit that comes from the dict alone, so LVS compares two independent views.
+
+## Set-up
+
+The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the sky130A kit under `$PDK_ROOT` and the `signoff` command on PATH.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE) |
+| `make test` | runs `signoff run signoff/bgr300.toml`, extracts the cells and runs our own tests, and fails when either fails |
+
+`signoff` is a tool the project needs. It runs the kit's DRC, LVS through Magic and netgen, extraction and the benches, and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands in `signoff/pending`.
+
+## Cells
+
+| Cell | Devices | Pattern | Ports |
+|---|---|---|---|
+| pnp8_cc | sky130_fd_pr__pnp_05v5_W3p40L3p40 | BBB/BAB/BBB with one ring of dummy units, 5 x 5 units at 6.7 um pitch | ea (Q1 emitter), eb (Q2 emitters), vss (bases, collectors, dummies and the P+ ring) |
+| ring_p | none | a closed P+ tap ring around a 10 x 10 um opening | vss |
+
+The PNP unit is drawn from Magic's layers to the kit's W3p40L3p40 geometry, and the kit's fixed cell is never read. Neighbouring units share one collector tap stripe, and the outer stripes form the P+ ring. Each group's emitters run on metal2 tracks to a metal3 bus above the ring, one bus a group.
+
+## Dicts
+
+| Key | Meaning | Example |
+|---|---|---|
+| device | pnp_05v5, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, cap_mim_m3_1 | pnp_05v5 |
+| unit | w and l of one unit in um | {w 3.4 l 3.4} |
+| pattern | rows of group letters, top row first, split by /, D for a dummy | BBB/BAB/BBB |
+| dummies | rings of dummy units added on every edge | 1 |
+| ring | guard-ring type, p, n or none | p |
+| name | cell name | pnp8_cc |
+| opening | for a ring cell with no device, the inner size in um | {w 10 h 10} |
+
+A bad dict gets one error naming the key and the accepted values, and nothing is written. The check refuses unknown and missing keys, ragged patterns, patterns whose group centroids differ, and sizes off the 5 nm grid or under the kit's minimum. Only pnp_05v5 and the P ring have a generator today; the other devices pass the dict check and are then refused by the build.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| tcl/tamematch/ | dict check, placement, SPICE writer, netlist reader, Magic drawing |
+| tcl/build.tcl | the Magic batch script that builds one cell |
+| cells/ | one dict for each generated cell |
+| signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
+| tests/ | our own tests (`tclsh tests/run.tcl`), inputs we write in tests/cases/ |
+| doc/ | design_review.rst |
+| build/ | everything generated, ignored by git |
+
+The locked limits are copied by `make lock`, which also runs `signoff lock`. CI never copies them.
