@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.dict)))
 GENERATOR := tcl/build.tcl $(wildcard tcl/tamematch/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-.PHONY: all cells test extracted unit signoff lock clean
+.PHONY: all cells test extracted unit signoff check lock clean
 
 all: cells
 
@@ -30,7 +30,17 @@ unit: extracted
 signoff: cells
 	signoff run signoff/bgr300.toml
 
+# Invariants that signoff does not check: centroid, dummies on every edge, closed and tied rings
+check: cells
+	@mkdir -p build/log
+	@CHECK_CELLS="$(CELLS)" CHECK_MAG=build/mag $(MAGIC) tcl/check/check.tcl > build/log/check.txt 2>&1; \
+		status=$$?; \
+		grep -E '^(pass|FAIL|n/a|check:)' build/log/check.txt; \
+		grep -q '^check: ' build/log/check.txt || { tail -n 5 build/log/check.txt; exit 1; }; \
+		exit $$status
+
 test: signoff
+	$(MAKE) check
 	$(MAKE) unit
 
 # The locked limits are copied in by hand and compared by `signoff lock`; CI never copies them.

@@ -42,3 +42,5 @@ test pattern.lower_case {tamematch::check_pattern x abba} {*not a pattern*} erro
 test pattern.only_dummies {tamematch::check_pattern x DDD} {*has no group*} error
 test pattern.full_grid {tamematch::full_grid BDB/BAB/BDB 1} {DDDDD DBDBD DBABD DBDBD DDDDD}
 test pattern.grid_size {tamematch::grid_size {pattern ABBA/BAAB dummies 2}} {8 6}
+test pattern.third_group_off {tamematch::check_pattern x ABCBAC} {*centroids of groups A and C*} error
+test pattern.third_group_on {tamematch::check_pattern x ABCCBA} {}

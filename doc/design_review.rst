@@ -1,0 +1,101 @@
+Design review
+=============
+
+This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today pnp8_cc, ring_p and the invariant checker are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 24 6 24 29
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A one-stage PMOS-input amplifier cannot drive the mirror gate.
+     - The output of a single PMOS-input stage stays below its tail node, one VBE plus the input VSG, while the mirror gate must sit at vdd minus the mirror VSG. On the ideal core at tt, vref came to 425 to 759 mV instead of 300 mV.
+     - high
+     - A two-stage amplifier. A PMOS pair with an NMOS mirror load is followed by an NMOS common source with a PMOS load, which drives the mirror gate. The loop is Miller-compensated with MIM capacitors (the architecture, Reference core).
+     - To come with the bgr300 schematic and its benches. They bring a check of the amplifier output against the mirror gate at 3.0 V ss -40 C and 3.6 V ff 125 C, and the line_regulation and loop rows at every corner.
+   * - 2
+     - The PNP ratio fault could fail no accuracy row.
+     - With 6 units in Q2 the untrimmed output falls by about 20 mV and the box TC rises to about 209 ppm/C. The trim's upward range absorbs the shift, so both trimmed-error rows pass and the sigma row does not move.
+     - high
+     - The locked row untrimmed_accuracy holds trim.untrimmed_mv within 290 to 310 mV at the five 27 C corners. The pnp_ratio_6 fault must fail tc_box and untrimmed_accuracy, as two entries. The trimmed-error rows are expected to pass under this fault, because the trim is not weakened to catch it.
+     - Today tests/build.test (build.ratio_fault.*) builds the BDB/BAB/BDB array in Magic and shows the same 5 x 5 footprint, the same pins and 6 active Q2 units. The pnp_ratio_6 fault entries come with the bgr300 layout and extraction, and the tc and trim benches they must fail come with the bgr300 schematic.
+   * - 3
+     - Zero current is a stable state for about half of the parts.
+     - With equal branch currents the branch tops stay within 1 mV of each other below about 0.7 uA at 27 C and 1.0 uA at -40 C, which is less than the amplifier offset. With an offset of the wrong sign the core stayed at zero or at a partial current, and a start-up released on a node voltage cannot both hold at -40 C and let go at 125 C.
+     - high
+     - The start-up branch senses a replica of Q1's emitter current and holds until each branch carries half its running current at -40 C. Two locked start-up rows run 20 mismatch samples at each of tt_m40 and ss_m40. The fault no_startup leaves the branch out, and the own rows dc.vref_mv and dc.core_ua make a DC solve on a false state fail. Case 1 of the second review below moves the release point.
+     - To come with the bgr300 schematic and its benches, through the startup bench on the mismatch samples and the dc bench's own rows. The no_startup fault comes with the bgr300 schematic.
+   * - 4
+     - The settle figure measured nothing or went negative.
+     - On the 1 ms ramp vref enters its band before the ramp ends, so a time counted from the ramp end came out at -537 us. A monotonic rise never leaves the band, so the measure failed and voided the run.
+     - high
+     - Settle is the last time after the ramp end at which vref lies outside the 1 % band, minus the ramp end, and 0 when it never does. The final value is read 1 ms after the ramp end and compared with dc.vref_mv.
+     - To come with the bgr300 schematic and its benches. They bring tcltest cases of the settle post script on a settled start, an overshoot, a slow monotonic rise and a start that never happens, and the startup bench at every corner.
+   * - 5
+     - The output impedance was stated 3 to 6 times too low.
+     - The port table gave about 100 kOhm, but the string below the tap plus the tree measure 635 kOhm at tt 27 C. Settling to 1 % in 50 us then allows at most 17 pF on vref in all, not 108 pF.
+     - medium
+     - Port table and settle budget corrected (the architecture, Ports and Budget). The load is at most 5 pF, the startup bench carries 5 pF, and the output gets no large filter capacitor.
+     - The startup bench with its 5 pF load, to come with the bgr300 schematic. The datasheet's output impedance, taken from a bench, comes with the release 1 views. No bench in the architecture, Verification, prints an output impedance yet.
+   * - 6
+     - The untrimmed sigma budget was 2.6 mV but works out at 3.6 to 4.6 mV.
+     - The offset gain is about 3 mV per mV rather than 2.5, and a current error in branch B weighs 1.49. A 40-sample run of a stand-in core with 20/20 um mirror devices and an ideal amplifier gave 3.28 mV before any amplifier offset. On 40 samples a true 3.6 mV reads over the 4 mV limit for about one seed in seven.
+     - high
+     - Budget redone for 3.0 mV or less (the architecture, Budget). Each amplifier input and load device gets 800 um2 of gate or more, each core mirror device about 1,800 um2 and the output device 450 um2, or source degeneration buys the same matching. The area estimate rises to 35,000 um2 or more, which puts the area stretch row at risk.
+     - The untrimmed_sigma_3v0 and untrimmed_sigma_3v6 rows, to come with the trim bench of the bgr300 schematic and run on the extracted netlist once the bgr300 layout exists. The 300-sample run by ``make mc RUNS=300`` is planned, and the Makefile has no mc target yet. The area row comes with the bgr300 layout.
+   * - 7
+     - The pattern grammar broke the planted faults and the plan's own example.
+     - Seven PNP units fit only as 1 x 7, so the ratio fault changed the footprint and could fail for the wrong reason. The example ABABCAB puts the A and B centroids one pitch apart. A dict check that compares centroids would refuse the off-centroid fault as a crash.
+     - medium
+     - D marks a dummy inside a pattern, so the ratio fault BDB/BAB/BDB keeps the footprint. The dict check compares every group's centroid. unit_off_centroid is planted in the placement code after the check, and the example is now ABCACBA.
+     - Today tests/dict.test accepts ABCACBA (pattern.mirror_row) and BDB/BAB/BDB (pattern.ratio_fault), and refuses ABABCAB with an error naming groups A and B (dict.refused.centroid_pattern.dict). tests/build.test shows that the ratio fault keeps the 5 x 5 footprint and pins (build.ratio_fault.*). The unit_off_centroid fault moves one Q2 unit in the placement code after the dict check, and ``make check`` fails it on every ``signoff run``.
+   * - 8
+     - A trim LSB taken from a single step crashes on the tap-short fault.
+     - The short merges taps 32 and 33, so bit 0's own shift is 0. A ratio against it is a domain error in Tcl, a crash rather than a caught fault.
+     - low
+     - The LSB is always the 64-code span, (V63 - V0) / 63. The fault then gives an error of 1.0 LSB on bit 0 and 0.52 to 0.98 LSB on the other bits.
+     - A tcltest case of the trim routine with one zero step, to come with the bgr300 schematic and the trim routine. The trim_tap_short fault, which must fail spec:trim_bit_weight and lvs, comes with the bgr300 layout and extraction.
+   * - 9
+     - The planned benches did not fit CI's 60 minutes on 2 cores.
+     - On a stand-in core the planned rows needed about 93 CPU minutes, or 47 minutes on 2 cores, for simulation alone.
+     - high
+     - The dc analyses share one run. The trim bench solves only the points its procedure uses and takes both supplies in one run, and the 64-code sweep moves to the trimdnl bench. Start-up mismatch uses 20 samples at each cold corner. About 30 minutes on 2 cores remain for simulation, and past 50 minutes a bench's short form is shortened, never a row, a corner or a sample count.
+     - Today CI's own time limit on ``make test``, whose sign-off holds pnp8_cc and ring_p and no bench. Each bench's measured ``minutes`` figure comes with the bgr300 schematic and its benches, and every part's closing note gives the measured time of ``signoff run``.
+   * - 10
+     - A single amplifier stage has too little gain for line regulation.
+     - The mirror gate moves 0.6 V over the supply range, and the input error reaches vref with a gain of 3. A single 5 V stage with a gain near 340 moves vref by 5.4 mV against the 1 mV limit, and about 2.7 mV of that carries into the trimmed error at 3.0 and 3.6 V.
+     - high
+     - The two-stage amplifier of finding 1, with at least 80 dB of DC gain at every corner, held by the own row loop.gain_db.
+     - The line_regulation row at every corner and the loop bench, to come with the bgr300 schematic and its benches.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 46 38
+
+   * - Case
+     - What held for the plan
+     - State today
+   * - 1. The start-up branch can let go while the core is still in its dead zone.
+     - A running branch at -40 C carries 0.8 V / 620 kOhm + 41.8 mV / 60 kOhm = 1.29 + 0.70 = 2.0 uA, where 41.8 mV is VT ln 8 at -40 C. Half of that is 1.0 uA, the very current below which the architecture, Reference core, says the branch tops differ by less than 1 mV. The amplifier offset sigma is 0.64 mV, the 0.45 mV of the pair and of the load in quadrature, and a 0.2 % mirror error is 1.2 mV at the 0.62 V that 1.0 uA makes across R1. A sample 2 mV in the wrong sense is therefore ordinary, and it would rest near 150 mV. By the diode equation Q1 carries under 0.1 nA at that point, so a replica of its emitter current cannot mark it either. The case holds.
+     - The rule stands on tamematch:bgr300:schematic. The start-up holds until Q1's emitter current reaches half its running value at every corner, where the branch-top difference must exceed the 4-sigma sum of amplifier, mirror and resistor errors. By the diode equation with the plan's R1 and R2, that point lies near 1.6 uA per branch at -40 C with the tops about 18 mV apart, so the rule looks reachable. Not simulated.
+   * - 2. No start-up run combines mismatch with a slow supply ramp.
+     - The locked rows startup_settle_mismatch and startup_not_stuck_mismatch run only the 1 us ramp at 3.0 V. A 5 pF capacitor on the mirror gate carries C dV/dt = 5 pF x 3 V / 1 us = 15 uA on that ramp, more than seven times a branch's running current, and 15 nA on the 1 ms ramp. The fast ramp can thus kick a sample out of the dead zone that the slow ramp would leave in it. The plan gives no value for the compensation capacitor yet, so the 5 pF is the case's own figure, but the argument holds for any capacitor of that order. The case holds.
+     - The rule stands on bgr300:spec:startup_settle*. Own rows on startup.settle_us and startup.final_mv run the 1 ms ramp at 3.0 V on the same 20 samples at tt_m40 and ss_m40. At the plan's 28 s for a 1 ms transient these 40 runs add about 19 CPU minutes, which brings the simulation estimate of the architecture, CI, to about 79 CPU minutes, or 40 minutes on 2 cores before building, DRC, LVS and extraction. Not simulated.
+   * - 3. The listed primitives cannot build the cascoded, amplifier-driven mirror.
+     - The amplifier drives the core mirror's gate, so that mirror has no diode unit, and its cascodes share one gate but need their own source and drain in each branch (the architecture, Reference core). The architecture, Primitives, gives mirror_row one diode unit and diffpair_cc a common source, so neither fits. The case holds.
+     - The rule stands on tamematch:primitive:mirror_row. The diode unit becomes optional, and a matched row with a common gate gets a source and a drain pin for each group. Nothing is built for it yet.
+   * - 4. The noise row can pass on a reading the plan knows is too low.
+     - The architecture, Known traps, says the kit's .noise reads low through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The plan quotes the tap node only in the datasheet and only where the vref figure is not a valid reading, while dc.noise_uvrms is the vref figure. The budget gives 10.5 uV for a 20/20 um load alone against the 10 uV row, so the true noise sits near the limit and a low reading such as 4 uV would pass. The case holds. noise_01_10 is a stretch row that gates nothing, so the harm is a false figure in the datasheet rather than a false sign-off.
+     - The rule stands on tamematch:bgr300:schematic. dc.noise_uvrms is the noise at the selected tap node plus the tree's calculated thermal noise, added in power, and the direct vref reading is printed apart and left unchecked. The tree's thermal share over 0.1 to 10 Hz is about 0.13 uV at 27 C even for 100 kOhm of tree, so the row is in effect the tap-node reading. Not simulated.

@@ -9,7 +9,8 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | Command | What it does |
 |---|---|
 | `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE) |
-| `make test` | runs `signoff run signoff/bgr300.toml`, extracts the cells and runs our own tests, and fails when either fails |
+| `make check` | runs the invariant checker on every built cell |
+| `make test` | runs `signoff run signoff/bgr300.toml`, `make check` and our own tests, and fails when any of them fails |
 
 `signoff` is a tool the project needs. It runs the kit's DRC, LVS through Magic and netgen, extraction and the benches, and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands in `signoff/pending`.
 
@@ -42,10 +43,25 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 |---|---|
 | tcl/tamematch/ | dict check, placement, SPICE writer, netlist reader, Magic drawing |
 | tcl/build.tcl | the Magic batch script that builds one cell |
+| tcl/check/ | the invariant checker |
 | cells/ | one dict for each generated cell |
 | signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
 | tests/ | our own tests (`tclsh tests/run.tcl`), inputs we write in tests/cases/ |
 | doc/ | design_review.rst |
 | build/ | everything generated, ignored by git |
+
+## Invariant checker
+
+`make check` runs `tcl/check/check.tcl` in Magic's batch mode on each built cell. It extracts the cell and judges the rectangles of the saved `.mag` and the device records of its `.ext`, never the dict. Devices fall into groups by the nets their terminals reach, and a device whose terminals all share one net is a dummy.
+
+| Invariant | Passes when |
+|---|---|
+| centroid | the centres of every two active groups lie within one 5 nm grid step |
+| dummies | every position on the outer columns, and on the outer rows of an array of more than one row, holds a tied-off device |
+| ring | a tap ring encloses every device, and its diffusion reaches through contacts and metal the one label of its rail, vss for a P+ ring and vdd for an N+ ring |
+
+A cell with no device reports the centroid and dummies as not applicable. A cell with device layers but no extracted device fails.
+
+The planted faults unit_off_centroid and ring_segment_deleted are patches in tests/faults/, and `signoff run` plants both on every run.
 
 The locked limits are copied by `make lock`, which also runs `signoff lock`. CI never copies them.
