@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today pnp8_cc, ring_p and the invariant checker are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
+This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today pnp8_cc, ring_p, ring_n, diffpair_cc, mirror_row and the invariant checker are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -95,7 +95,7 @@ Cases of the second review
      - The rule stands on bgr300:spec:startup_settle*. Own rows on startup.settle_us and startup.final_mv run the 1 ms ramp at 3.0 V on the same 20 samples at tt_m40 and ss_m40. At the plan's 28 s for a 1 ms transient these 40 runs add about 19 CPU minutes, which brings the simulation estimate of the architecture, CI, to about 79 CPU minutes, or 40 minutes on 2 cores before building, DRC, LVS and extraction. Not simulated.
    * - 3. The listed primitives cannot build the cascoded, amplifier-driven mirror.
      - The amplifier drives the core mirror's gate, so that mirror has no diode unit, and its cascodes share one gate but need their own source and drain in each branch (the architecture, Reference core). The architecture, Primitives, gives mirror_row one diode unit and diffpair_cc a common source, so neither fits. The case holds.
-     - The rule stands on tamematch:primitive:mirror_row. The diode unit becomes optional, and a matched row with a common gate gets a source and a drain pin for each group. Nothing is built for it yet.
+     - Fixed in mirror_row. Its diode is a dict key that defaults to none, every group has its own source and drain pin around one common gate, and an optional cascode row adds a common cascode gate. The cell mirror_row (ABBACABBA, no diode, cascoded) passes drc, lvs, pex and lef in ``signoff run`` and the three invariants in ``make check``, and tests/mos.test reads its gate area per group from the extracted netlist.
    * - 4. The noise row can pass on a reading the plan knows is too low.
      - The architecture, Known traps, says the kit's .noise reads low through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The plan quotes the tap node only in the datasheet and only where the vref figure is not a valid reading, while dc.noise_uvrms is the vref figure. The budget gives 10.5 uV for a 20/20 um load alone against the 10 uV row, so the true noise sits near the limit and a low reading such as 4 uV would pass. The case holds. noise_01_10 is a stretch row that gates nothing, so the harm is a false figure in the datasheet rather than a false sign-off.
      - The rule stands on tamematch:bgr300:schematic. dc.noise_uvrms is the noise at the selected tap node plus the tree's calculated thermal noise, added in power, and the direct vref reading is printed apart and left unchecked. The tree's thermal share over 0.1 to 10 Hz is about 0.13 uV at 27 C even for 100 kOhm of tree, so the row is in effect the tap-node reading. Not simulated.

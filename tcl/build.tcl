@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require tamematch
 source [file join $root tcl tamematch draw.tcl]
+source [file join $root tcl tamematch draw_mos.tcl]
 
 set source $env(TAMEMATCH_DICT)
 set out $env(TAMEMATCH_OUT)

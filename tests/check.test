@@ -33,12 +33,12 @@ test check.centroid.large_group_first {verdict unequal_large_first centroid} {FA
 
 # ABBA/BAAB at a 6.7 um pitch, by hand: each group's centre is 1.5 pitches plus half a unit across
 # and 0.5 pitches plus half a unit up, 13.400 and 6.700 um.
-test check.centroid.hand {verdict abba_baab centroid} {pass abba_baab centroid: error 0.00 grid steps (e? (4) 13.400,6.700, e? (4) 13.400,6.700 um)} glob
+test check.centroid.hand {verdict abba_baab centroid} {pass abba_baab centroid: error 0.00 grid steps in sky130_fd_pr__pnp_05v5_W3p40L3p40 5.17x5.17 (e? (4) 13.400,6.700, e? (4) 13.400,6.700 um)} glob
 
 # DUMMIES
-test check.dummies.full {verdict dummies_full dummies} {pass dummies_full dummies: 8 dummies on the edges of 3 x 3} glob
+test check.dummies.full {verdict dummies_full dummies} {pass dummies_full dummies: 8 dummies on the edges of 3 x 3 in *} glob
 foreach edge {top bottom left right} {
-    test check.dummies.$edge {verdict dummies_$edge dummies} {FAIL * 7 dummies on the edges of 3 x 3, 1 edge positions empty, 0 active*} glob
+    test check.dummies.$edge {verdict dummies_$edge dummies} {FAIL * 7 dummies on the edges of 3 x 3 in *, 1 edge positions empty, 0 active*} glob
 }
 test check.dummies.corner_active {verdict dummies_corner_active dummies} {FAIL * 0 edge positions empty, 1 active devices on the edge} glob
 

@@ -27,8 +27,8 @@ test netlist.case.empty {pnp8_misses [case netlist/empty.spice]} {*no complete .
 test netlist.case.no_ends {pnp8_misses [case netlist/no_ends.spice]} {*no complete .subckt} error
 test netlist.case.missing {pnp8_misses [case netlist/no_such.spice]} {*cannot read the netlist} error
 
-# RING_P STAND-IN FOR LVS
-# signoff's lvs refuses a schematic with no device, so ring_p's extracted netlist is held to the
+# RING STAND-IN FOR LVS
+# signoff's lvs refuses a schematic with no device, so each ring's extracted netlist is held to the
 # schematic here: the same ports and no device in either.
 proc ring_misses {extracted schematic} {
     set misses {}
@@ -46,6 +46,8 @@ proc ring_misses {extracted schematic} {
 }
 test netlist.ring_p.extracted {ring_misses build/extracted/ring_p.spice build/spice/ring_p.spice} {}
 test netlist.ring_p.ports {dict get [tamematch::read_netlist build/extracted/ring_p.spice] ports} vss
+test netlist.ring_n.extracted {ring_misses build/extracted/ring_n.spice build/spice/ring_n.spice} {}
+test netlist.ring_n.ports {dict get [tamematch::read_netlist build/extracted/ring_n.spice] ports} vdd
 test netlist.ring_p.device {ring_misses [case netlist/ring_with_device.spice] build/spice/ring_p.spice} {{1 devices in ring_p}}
 test netlist.ring_p.port_swap {ring_misses build/extracted/ring_p.spice [case netlist/pnp_good.spice]} \
     {{ports vss against ea eb vss} {25 devices in pnp8_cc}}

@@ -342,6 +342,7 @@ proc check::enclosed {boxes points} {
 # The centre of each device is the centre of its body tiles around the reference point of its record.
 proc check::place_devices {mag devices} {
     variable device_types
+    variable step
     set bodies {}
     dict for {type boxes} [dict get $mag tiles] {
         if {$type in $device_types} {
@@ -387,6 +388,7 @@ proc check::place_devices {mag devices} {
         lassign [bbox $boxes] x0 y0 x1 y1
         dict set device cx [expr {($x0 + $x1) / 2.0}]
         dict set device cy [expr {($y0 + $y1) / 2.0}]
+        dict set device array [format "%s %gx%g" [dict get $device model] [expr {($x1 - $x0) * $step}] [expr {($y1 - $y0) * $step}]]
         lappend placed $device
     }
     return $placed
@@ -448,18 +450,24 @@ proc check::centroid {devices rail} {
     return [list $centres $worst]
 }
 
+# Devices split into arrays, one for each model and body size
+proc check::arrays {devices} {
+    set arrays {}
+    foreach device $devices {
+        dict lappend arrays [dict get $device array] $device
+    }
+    return $arrays
+}
+
 # DUMMIES
 # Every lattice position on the outer columns, and on the outer rows of an array of more than one
-# row, must hold a tied-off device. One array a device model.
+# row, must hold a tied-off device.
 proc check::dummies {devices} {
     set report {}
-    set models [lsort -unique [lmap d $devices {dict get $d model}]]
-    foreach model $models {
+    dict for {array members} [arrays $devices] {
         set at {}
-        foreach device $devices {
-            if {[dict get $device model] eq $model} {
-                dict set at "[dict get $device cx],[dict get $device cy]" $device
-            }
+        foreach device $members {
+            dict set at "[dict get $device cx],[dict get $device cy]" $device
         }
         set xs [lsort -real -unique [lmap key [dict keys $at] {lindex [split $key ,] 0}]]
         set ys [lsort -real -unique [lmap key [dict keys $at] {lindex [split $key ,] 1}]]
@@ -485,7 +493,7 @@ proc check::dummies {devices} {
                 lappend active $key
             }
         }
-        lappend report [dict create model $model columns [llength $xs] rows [llength $ys] \
+        lappend report [dict create array $array columns [llength $xs] rows [llength $ys] \
             dummies $count missing $missing active $active]
     }
     return $report
@@ -589,24 +597,28 @@ proc check::judge {cell mag_path ext_path} {
         return [list $lines $misses]
     }
 
-    lassign [centroid $devices $rail] centres worst
-    set text [join [lmap {g c} $centres {
-        lassign $c n x y
-        format "%s (%d) %.3f,%.3f" $g $n $x $y
-    }] {, }]
-    if {[dict size $centres] < 2} {
-        lappend lines "FAIL $cell centroid: fewer than two active groups ($text)"
-        incr misses
-    } elseif {$worst > 1.0 + 1e-9} {
-        lappend lines [format "FAIL %s centroid: error %.2f grid steps, over 1 (%s um)" $cell $worst $text]
-        incr misses
-    } else {
-        lappend lines [format "pass %s centroid: error %.2f grid steps (%s um)" $cell $worst $text]
+    # One centroid line for each array that holds active devices
+    dict for {array members} [arrays $devices] {
+        lassign [centroid $members $rail] centres worst
+        if {[dict size $centres] == 0} continue
+        set text [join [lmap {g c} $centres {
+            lassign $c n x y
+            format "%s (%d) %.3f,%.3f" $g $n $x $y
+        }] {, }]
+        if {[dict size $centres] < 2} {
+            lappend lines "FAIL $cell centroid: fewer than two active groups in $array ($text)"
+            incr misses
+        } elseif {$worst > 1.0 + 1e-9} {
+            lappend lines [format "FAIL %s centroid: error %.2f grid steps, over 1, in %s (%s um)" $cell $worst $array $text]
+            incr misses
+        } else {
+            lappend lines [format "pass %s centroid: error %.2f grid steps in %s (%s um)" $cell $worst $array $text]
+        }
     }
 
     foreach array [dummies $devices] {
         dict with array {
-            set summary "$dummies dummies on the edges of $columns x $rows"
+            set summary "$dummies dummies on the edges of $columns x $rows in $array"
             if {[llength $missing] || [llength $active]} {
                 lappend lines "FAIL $cell dummies: $summary, [llength $missing] edge positions empty, [llength $active] active devices on the edge"
                 incr misses

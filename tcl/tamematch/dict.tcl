@@ -23,6 +23,9 @@ namespace eval tamematch {
 
     variable array_keys {device unit pattern dummies ring name}
     variable ring_keys {ring opening name}
+    variable mos_keys {primitive}
+    variable mirror_keys {diode cascode}
+    variable primitives {diffpair_cc mirror_row}
     variable rings {p n none}
 }
 
@@ -63,22 +66,32 @@ proc tamematch::read_dict {path} {
 proc tamematch::check_dict {d {where dict}} {
     variable array_keys
     variable ring_keys
+    variable mos_keys
+    variable mirror_keys
+    variable primitives
     variable devices
     variable rings
 
-    set known [lsort -unique [concat $array_keys $ring_keys]]
+    set known [lsort -unique [concat $array_keys $ring_keys $mos_keys $mirror_keys]]
     foreach key [dict keys $d] {
         if {$key ni $known} {
             fail $where $key "unknown key; accepted keys are [join $known {, }]"
         }
     }
 
-    if {[dict exists $d device]} {
-        set needed $array_keys
-        set kind array
-    } else {
+    set optional {}
+    if {![dict exists $d device]} {
         set needed $ring_keys
         set kind ring
+    } elseif {[dict exists $devices [dict get $d device]] && [dict get $devices [dict get $d device] kind] eq "mos"} {
+        set needed [concat $array_keys $mos_keys]
+        set kind mos
+        if {[dict exists $d primitive] && [dict get $d primitive] eq "mirror_row"} {
+            set optional $mirror_keys
+        }
+    } else {
+        set needed $array_keys
+        set kind array
     }
     foreach key $needed {
         if {![dict exists $d $key]} {
@@ -86,8 +99,8 @@ proc tamematch::check_dict {d {where dict}} {
         }
     }
     foreach key [dict keys $d] {
-        if {$key ni $needed} {
-            fail $where $key "not accepted in a cell of kind $kind, which takes [join $needed {, }]"
+        if {$key ni $needed && $key ni $optional} {
+            fail $where $key "not accepted in a cell of kind $kind, which takes [join [concat $needed $optional] {, }]"
         }
     }
 
@@ -123,7 +136,53 @@ proc tamematch::check_dict {d {where dict}} {
     }
 
     check_pattern $where [dict get $d pattern]
+    if {$kind eq "mos"} {
+        check_mos $where $d
+    }
     return $kind
+}
+
+proc tamematch::check_mos {where d} {
+    variable primitives
+    set device [dict get $d device]
+    set primitive [dict get $d primitive]
+    if {$primitive ni $primitives} {
+        fail $where primitive "'$primitive' is not accepted for $device; accepted values are [join $primitives {, }]"
+    }
+    set body [expr {[string match pfet* $device] ? "n" : "p"}]
+    if {[dict get $d ring] ne $body} {
+        fail $where ring "'[dict get $d ring]' is not accepted for $device, whose body needs an [string toupper $body]+ tap ring; accepted value is $body"
+    }
+    set groups [pattern_groups [dict get $d pattern]]
+    if {$primitive eq "diffpair_cc"} {
+        if {$groups ne {A B}} {
+            fail $where pattern "'[dict get $d pattern]' holds groups [join $groups {, }]; a diffpair_cc takes exactly A and B"
+        }
+        return
+    }
+
+    if {[string first / [dict get $d pattern]] >= 0} {
+        fail $where pattern "'[dict get $d pattern]' has more than one row; a mirror_row takes one row"
+    }
+    if {[dict exists $d diode]} {
+        set diode [dict get $d diode]
+        if {$diode ne "none" && $diode ni $groups} {
+            fail $where diode "'$diode' is not accepted; accepted values are none, [join $groups {, }]"
+        }
+    }
+    if {[dict exists $d cascode] && [dict get $d cascode] ne "none"} {
+        if {[catch {check_unit $where $device [dict get $d cascode]} message]} {
+            return -code error -errorcode {TAMEMATCH cascode} [string map {"key unit:" "key cascode:"} $message]
+        }
+    }
+}
+
+# Value of an optional key, or its default
+proc tamematch::option {d key default} {
+    if {[dict exists $d $key]} {
+        return [dict get $d $key]
+    }
+    return $default
 }
 
 proc tamematch::on_grid {value} {

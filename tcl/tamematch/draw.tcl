@@ -14,6 +14,13 @@ namespace eval tamematch {
 
     # Emitter buses above the top ring
     variable bus {gap 1.0 height 1.0 pitch 1.8}
+
+    # Tap layers: P+ in the substrate, and the thick-oxide P+ and N+ taps beside 5 V devices
+    variable taps {
+        p {psubdiff psubdiffcont}
+        mvp {mvpsubdiff mvpsubdiffcont}
+        mvn {mvnsubdiff mvnsubdiffcont}
+    }
 }
 
 proc tamematch::rect {layer x0 y0 x1 y1} {
@@ -31,16 +38,13 @@ proc tamematch::port_label {name layer x0 y0 x1 y1 index use} {
 
 # Closed tap ring of the given width whose inner edge is the box x0 y0 x1 y1
 proc tamematch::draw_ring {type x0 y0 x1 y1 width} {
-    if {$type ne "p"} {
-        return -code error -errorcode {TAMEMATCH build} "ring $type: no generator is built for it yet"
-    }
     set sides [list \
         [list [expr {$x0 - $width}] [expr {$y0 - $width}] [expr {$x1 + $width}] $y0] \
         [list [expr {$x0 - $width}] $y1 [expr {$x1 + $width}] [expr {$y1 + $width}]] \
         [list [expr {$x0 - $width}] $y0 $x0 $y1] \
         [list $x1 $y0 [expr {$x1 + $width}] $y1]]
     foreach side $sides {
-        draw_tap_strip {*}$side
+        draw_tap_strip $type {*}$side
         lassign $side a b c e
         rect metal1 $a $b $c $e
     }
@@ -53,12 +57,14 @@ proc tamematch::draw_ring {type x0 y0 x1 y1 width} {
     }
 }
 
-# Substrate tap with contacts and local interconnect
-proc tamematch::draw_tap_strip {x0 y0 x1 y1} {
-    rect psubdiff $x0 $y0 $x1 $y1
+# Tap with contacts and local interconnect
+proc tamematch::draw_tap_strip {type x0 y0 x1 y1} {
+    variable taps
+    lassign [dict get $taps $type] diff contact
+    rect $diff $x0 $y0 $x1 $y1
     rect locali $x0 $y0 $x1 $y1
     set e 0.12
-    rect psubdiffcont [expr {$x0 + $e}] [expr {$y0 + $e}] [expr {$x1 - $e}] [expr {$y1 - $e}]
+    rect $contact [expr {$x0 + $e}] [expr {$y0 + $e}] [expr {$x1 - $e}] [expr {$y1 - $e}]
 }
 
 proc tamematch::draw_pnp_unit {x y dummy} {
@@ -135,11 +141,11 @@ proc tamematch::draw_pnp_array {d} {
     # Collector taps between units, joined to the ring
     for {set i 1} {$i < $columns} {incr i} {
         set x [expr {$i * $pitch}]
-        draw_tap_strip [expr {$x - $half}] $half [expr {$x + $half}] [expr {$height - $half}]
+        draw_tap_strip p [expr {$x - $half}] $half [expr {$x + $half}] [expr {$height - $half}]
     }
     for {set i 1} {$i < $rows} {incr i} {
         set y [expr {$i * $pitch}]
-        draw_tap_strip $half [expr {$y - $half}] [expr {$width - $half}] [expr {$y + $half}]
+        draw_tap_strip p $half [expr {$y - $half}] [expr {$width - $half}] [expr {$y + $half}]
     }
     draw_ring p $half $half [expr {$width - $half}] [expr {$height - $half}] [expr {2 * $half}]
 
@@ -199,8 +205,17 @@ proc tamematch::draw_ring_cell {d} {
     set w [dict get $opening w]
     set h [dict get $opening h]
     set width 1.27
-    draw_ring [dict get $d ring] 0 0 $w $h $width
-    port_label [rail_of [dict get $d ring]] metal1 [expr {-$width}] [expr {-$width}] [expr {$w + $width}] 0 1 ground
+
+    # An N+ ring is the thick-oxide tap of a 5 V PMOS cell, in its own N-well
+    if {[dict get $d ring] eq "n"} {
+        draw_ring mvn 0 0 $w $h $width
+        rect nwell [expr {-$width - 0.4}] [expr {-$width - 0.4}] [expr {$w + $width + 0.4}] [expr {$h + $width + 0.4}]
+    } else {
+        draw_ring p 0 0 $w $h $width
+    }
+    set rail [rail_of [dict get $d ring]]
+    port_label $rail metal1 [expr {-$width}] [expr {-$width}] [expr {$w + $width}] 0 1 \
+        [expr {$rail eq "vdd" ? "power" : "ground"}]
 }
 
 proc tamematch::draw_cell {d} {
@@ -213,6 +228,9 @@ proc tamematch::draw_cell {d} {
     switch [dict get $devices $device kind] {
         pnp {
             draw_pnp_array $d
+        }
+        mos {
+            draw_mos_array $d
         }
         default {
             return -code error -errorcode {TAMEMATCH build} "device $device: no generator is built for it yet"

@@ -37,18 +37,23 @@ proc tamematch::read_netlist {path} {
             set ended 1
         } elseif {[string match x* $first] && $name ne "" && !$ended} {
             set nodes {}
-            set model {}
+            set params {}
             foreach word [lrange $words 1 end] {
-                if {[string first = $word] >= 0} break
-                lappend nodes $word
+                if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                    dict set params [string tolower $key] $value
+                } elseif {[dict size $params] > 0} {
+                    return -code error -errorcode {TAMEMATCH netlist} "$where: node after a parameter in '$line'"
+                } else {
+                    lappend nodes $word
+                }
             }
             set model [lindex $nodes end]
             set nodes [lrange $nodes 0 end-1]
             if {$model eq "" || [llength $nodes] == 0} {
                 return -code error -errorcode {TAMEMATCH netlist} "$where: instance with no nodes or model"
             }
-            lappend instances [list [lindex $words 0] $nodes $model]
-        } elseif {[string match c* $first] && $name ne "" && !$ended && [llength $words] == 4} {
+            lappend instances [list [lindex $words 0] $nodes $model $params]
+        } elseif {[regexp {^[cr]} $first] && $name ne "" && !$ended && [llength $words] == 4} {
             continue
         } else {
             return -code error -errorcode {TAMEMATCH netlist} "$where: unparsed line '$line'"
@@ -109,4 +114,26 @@ proc tamematch::census_misses {census active dummies} {
         lappend misses "[dict get $census others] instances of another model"
     }
     return $misses
+}
+
+# Gate area in um2 for each group of MOS devices, a group being the ports other than the rail that a
+# device's terminals reach. Tied-off dummies reach no such port and are left out.
+proc tamematch::gate_areas {netlist rail} {
+    set ports [dict get $netlist ports]
+    set areas {}
+    foreach instance [dict get $netlist instances] {
+        lassign $instance name nodes model params
+        if {![string match *fet* $model]} continue
+        foreach key {w l} {
+            if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]} {
+                return -code error -errorcode {TAMEMATCH netlist} "$name: no number for $key"
+            }
+        }
+        set group [lsort -unique [lmap n $nodes {expr {$n in $ports && $n ne $rail ? $n : [continue]}}]]
+        if {[llength $group] == 0} continue
+        set key [join $group ,]
+        set area [expr {[dict get $params w] * [dict get $params l]}]
+        dict set areas $key [expr {([dict exists $areas $key] ? [dict get $areas $key] : 0) + $area}]
+    }
+    return [lsort -stride 2 -index 0 $areas]
 }

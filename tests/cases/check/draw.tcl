@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root tcl]
 package require tamematch
 source [file join $root tcl tamematch draw.tcl]
+source [file join $root tcl tamematch draw_mos.tcl]
 
 set pitch 6.7
 
@@ -31,11 +32,11 @@ proc frame {columns rows} {
     set height [expr {$rows * $pitch}]
     for {set i 1} {$i < $columns} {incr i} {
         set x [expr {$i * $pitch}]
-        tamematch::draw_tap_strip [expr {$x - $half}] $half [expr {$x + $half}] [expr {$height - $half}]
+        tamematch::draw_tap_strip p [expr {$x - $half}] $half [expr {$x + $half}] [expr {$height - $half}]
     }
     for {set i 1} {$i < $rows} {incr i} {
         set y [expr {$i * $pitch}]
-        tamematch::draw_tap_strip $half [expr {$y - $half}] [expr {$width - $half}] [expr {$y + $half}]
+        tamematch::draw_tap_strip p $half [expr {$y - $half}] [expr {$width - $half}] [expr {$y + $half}]
     }
     tamematch::draw_ring p $half $half [expr {$width - $half}] [expr {$height - $half}] [expr {2 * $half}]
     rail_label vss [expr {-$half}] [expr {-$half}] [expr {$width + $half}] $half
