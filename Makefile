@@ -7,6 +7,10 @@ CELLS := $(basename $(notdir $(wildcard cells/*.dict)))
 GENERATOR := tcl/build.tcl $(wildcard tcl/tamematch/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
+# Capacitors and the trim tree are no matched arrays, so the checker holds them to their ring alone
+RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
+CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
+
 .PHONY: all cells test extracted unit signoff check lock clean
 
 all: cells
@@ -33,7 +37,7 @@ signoff: cells
 # Invariants that signoff does not check: centroid, dummies on every edge, closed and tied rings
 check: cells
 	@mkdir -p build/log
-	@CHECK_CELLS="$(CELLS)" CHECK_MAG=build/mag $(MAGIC) tcl/check/check.tcl > build/log/check.txt 2>&1; \
+	@CHECK_CELLS="$(CHECKED)" CHECK_MAG=build/mag $(MAGIC) tcl/check/check.tcl > build/log/check.txt 2>&1; \
 		status=$$?; \
 		grep -E '^(pass|FAIL|n/a|check:)' build/log/check.txt; \
 		grep -q '^check: ' build/log/check.txt || { tail -n 5 build/log/check.txt; exit 1; }; \

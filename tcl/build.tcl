@@ -10,6 +10,8 @@ lappend auto_path [file join $root tcl]
 package require tamematch
 source [file join $root tcl tamematch draw.tcl]
 source [file join $root tcl tamematch draw_mos.tcl]
+source [file join $root tcl tamematch draw_res.tcl]
+source [file join $root tcl tamematch draw_cap.tcl]
 
 set source $env(TAMEMATCH_DICT)
 set out $env(TAMEMATCH_OUT)

@@ -35,6 +35,12 @@ test check.centroid.large_group_first {verdict unequal_large_first centroid} {FA
 # and 0.5 pitches plus half a unit up, 13.400 and 6.700 um.
 test check.centroid.hand {verdict abba_baab centroid} {pass abba_baab centroid: error 0.00 grid steps in sky130_fd_pr__pnp_05v5_W3p40L3p40 5.17x5.17 (e? (4) 13.400,6.700, e? (4) 13.400,6.700 um)} glob
 
+# Resistor chains: one pitch is 1.29 um, or 258 grid steps
+test check.chains.centred {verdict chains_centred centroid} {pass * error 0.00 grid steps * (a0 (2) 3.280,4.430, b0 (2) 3.280,4.430 um)} glob
+test check.chains.offset {verdict chains_offset centroid} {FAIL * error 258.00 grid steps, over 1*} glob
+test check.chains.single_first {verdict chains_single_first centroid} {pass * error 0.00 grid steps * (b0 (2) 2.635,4.430, a0 (1) 2.635,4.430 um)} glob
+test check.chains.single_last {verdict chains_single_last centroid} {pass * error 0.00 grid steps * (a0 (2) 2.635,4.430, b0 (1) 2.635,4.430 um)} glob
+
 # DUMMIES
 test check.dummies.full {verdict dummies_full dummies} {pass dummies_full dummies: 8 dummies on the edges of 3 x 3 in *} glob
 foreach edge {top bottom left right} {

@@ -1,7 +1,7 @@
 # DICT CHECK
 # Each refused dict names its key and the accepted values.
 set refused {
-    unknown_key.dict        {*key colour: unknown key; accepted keys are cascode, device, diode, dummies, name, opening, pattern, primitive, ring, unit}
+    unknown_key.dict        {*key colour: unknown key; accepted keys are cascode, device, diode, dummies, levels, name, opening, pattern, primitive, punit, ring, taps, unit, units}
     missing_key.dict        {*key pattern: missing; *needs device, unit, pattern, dummies, ring, name}
     unknown_device.dict     {*key device: 'nfet_01v8' is not accepted; accepted values are pnp_05v5, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, cap_mim_m3_1}
     device_nokit.dict       {*key device: 'nokit' is not accepted; accepted values are pnp_05v5,*}

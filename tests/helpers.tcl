@@ -1,3 +1,5 @@
+source tcl/trim/figures.tcl
+
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
@@ -21,4 +23,24 @@ proc lef_size {path} {
         error "$path: no SIZE line"
     }
     return [list $w $h]
+}
+
+# Runs an ngspice deck from tests/cases/spice with the kit's path and the corner put in, from the
+# project's root so that its .spiceinit holds ngspice to one thread. Returns the output's path.
+proc spice_run {name corner} {
+    global env
+    set folder [file join build tests spice]
+    file mkdir $folder
+    set handle [open [file join tests cases spice $name.sp] r]
+    set deck [string map [list PDK_ROOT $env(PDK_ROOT) CORNER $corner] [read $handle]]
+    close $handle
+    set path [file join $folder $name.$corner.sp]
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+    set output [file join $folder $name.$corner.out]
+    if {[catch {exec ngspice -b $path > $output 2>@1} message]} {
+        error "ngspice on $path failed: $message"
+    }
+    return $output
 }

@@ -13,7 +13,7 @@ set refused_mos {
     mirror_garbled.dict           {*not a dict of key and value pairs*}
     mirror_primitive_unknown.dict {*key primitive: 'mirror' is not accepted for nfet_g5v0d10v5; accepted values are diffpair_cc, mirror_row}
     mos_primitive_missing.dict    {*key primitive: missing*}
-    pnp_primitive.dict            {*key primitive: not accepted in a cell of kind array*}
+    pnp_primitive.dict            {*key primitive: not accepted in a cell of kind pnp*}
 }
 foreach {file message} $refused_mos {
     test mos.refused.$file [list tamematch::read_dict [case dict/$file]] $message error

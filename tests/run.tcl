@@ -54,10 +54,11 @@ proc case {path} {
 
 source tests/helpers.tcl
 
-foreach file [lsort [glob tests/*.test]] {
-    if {[catch {source $file} message]} {
+# Test files share the global scope, so the loop keeps its own names
+foreach test_file [lsort [glob tests/*.test]] {
+    if {[catch {source $test_file} test_error]} {
         incr failed
-        lappend failures "$file: $message"
+        lappend failures "$test_file: $test_error"
     }
 }
 

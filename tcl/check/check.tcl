@@ -5,7 +5,10 @@ source [file join $root tcl check invariants.tcl]
 
 set work [file join $root build check]
 set misses 0
-foreach cell $env(CHECK_CELLS) {
+# A cell written as NAME:ring is held to its ring alone
+foreach entry $env(CHECK_CELLS) {
+    lassign [split $entry :] cell only
+    set matched [expr {$only ne "ring"}]
     set folder [file join $work $cell]
     file delete -force $folder
     file mkdir $folder
@@ -26,7 +29,7 @@ foreach cell $env(CHECK_CELLS) {
     cd $here
 
     # JUDGE
-    if {[catch {check::judge $cell [file join $folder $cell.mag] [file join $folder $cell.ext]} result]} {
+    if {[catch {check::judge $cell [file join $folder $cell.mag] [file join $folder $cell.ext] $matched} result]} {
         puts "FAIL $cell: $result"
         incr misses
         continue

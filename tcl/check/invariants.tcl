@@ -140,13 +140,13 @@ proc check::read_ext {path} {
         if {![all_integers [list $x0 $y0 $x1 $y1]]} {
             fail_input $path "line $number: garbled device '$line'"
         }
-        set terminals {}
-        foreach name [regexp -all -inline {"[^"]*"} $line] {
-            set name [string trim $name \"]
-            if {$name ne "None"} {
-                lappend terminals $name
-            }
+        set names [lmap name [regexp -all -inline {"[^"]*"} $line] {string trim $name \"}]
+
+        # A resistor's second name is its body, which is no terminal
+        if {$kind eq "rsubckt"} {
+            set names [lreplace $names 1 1]
         }
+        set terminals [lsearch -all -inline -not -exact $names None]
         if {[llength $terminals] == 0} {
             fail_input $path "line $number: device with no terminal '$line'"
         }
@@ -417,15 +417,66 @@ proc check::group_of {device rail} {
     return [join $named ,]
 }
 
+# Resistor units in series form one resistor, so a resistor's group is the chain of units joined
+# through nets other than the rail, named by its first net.
+proc check::chains {devices rail} {
+    set parent {}
+    foreach device $devices {
+        if {[tied_off $device]} continue
+        foreach net [dict get $device terminals] {
+            if {$net ne $rail && ![dict exists $parent $net]} {
+                dict set parent $net $net
+            }
+        }
+    }
+    foreach device $devices {
+        if {[tied_off $device]} continue
+        set nets [lsearch -all -inline -not -exact [dict get $device terminals] $rail]
+        set root [find_root $parent [lindex $nets 0]]
+        foreach net [lrange $nets 1 end] {
+            dict set parent [find_root $parent $net] $root
+        }
+    }
+    # Labelled nets name a chain before Magic's generated names, which hold a #
+    set names {}
+    set nets [lsort [dict keys $parent]]
+    foreach net [concat [lsearch -all -inline -not -glob $nets *#*] [lsearch -all -inline -glob $nets *#*]] {
+        set root [find_root $parent $net]
+        if {![dict exists $names $root]} {
+            dict set names $root $net
+        }
+    }
+    set chain {}
+    foreach net [dict keys $parent] {
+        dict set chain $net [dict get $names [find_root $parent $net]]
+    }
+    return $chain
+}
+
+proc check::find_root {parent net} {
+    while {[dict get $parent $net] ne $net} {
+        set net [dict get $parent $net]
+    }
+    return $net
+}
+
 # CENTROID
 # Returns the groups with their unit counts and centres in um, and the largest distance between
 # two group centres in grid steps.
 proc check::centroid {devices rail} {
     variable step
     set sums {}
+    set resistors [string match *res* [dict get [lindex $devices 0] model]]
+    if {$resistors} {
+        set chain [chains $devices $rail]
+    }
     foreach device $devices {
         if {[tied_off $device]} continue
-        set g [group_of $device $rail]
+        if {$resistors} {
+            set g [dict get $chain [lindex [lsearch -all -inline -not -exact [dict get $device terminals] $rail] 0]]
+        } else {
+            set g [group_of $device $rail]
+        }
         if {![dict exists $sums $g]} {
             dict set sums $g {0 0.0 0.0}
         }
@@ -554,8 +605,9 @@ proc check::ring {mag devices} {
 }
 
 # JUDGEMENT
-# Returns the report lines and the number of misses.
-proc check::judge {cell mag_path ext_path} {
+# Returns the report lines and the number of misses. A cell that is no matched array, such as a
+# capacitor or the trim tree, is held to its ring alone.
+proc check::judge {cell mag_path ext_path {matched 1}} {
     variable device_types
     set mag [read_mag $mag_path]
     set devices [place_devices $mag [read_ext $ext_path]]
@@ -586,6 +638,12 @@ proc check::judge {cell mag_path ext_path} {
         }
     }
 
+    if {!$matched} {
+        lappend lines "n/a $cell centroid: not a matched array"
+        lappend lines "n/a $cell dummies: not a matched array"
+        return [list $lines $misses]
+    }
+
     if {[llength $devices] == 0} {
         if {$has_body} {
             lappend lines "FAIL $cell devices: the layout holds device tiles but the extraction found no device"
@@ -605,7 +663,9 @@ proc check::judge {cell mag_path ext_path} {
             lassign $c n x y
             format "%s (%d) %.3f,%.3f" $g $n $x $y
         }] {, }]
-        if {[dict size $centres] < 2} {
+        if {[dict size $centres] == 1 && [string match *res* $array]} {
+            lappend lines "n/a $cell centroid: one resistor in $array, so no two centres to compare ($text)"
+        } elseif {[dict size $centres] < 2} {
             lappend lines "FAIL $cell centroid: fewer than two active groups in $array ($text)"
             incr misses
         } elseif {$worst > 1.0 + 1e-9} {

@@ -21,10 +21,16 @@ namespace eval tamematch {
         }
     }
 
-    variable array_keys {device unit pattern dummies ring name}
-    variable ring_keys {ring opening name}
-    variable mos_keys {primitive}
-    variable mirror_keys {diode cascode}
+    # Keys each kind of cell needs, and those it may take
+    variable kinds {
+        pnp {needed {device unit pattern dummies ring name} optional {}}
+        mos {needed {device unit pattern dummies ring name primitive} optional {diode cascode}}
+        res {needed {device unit units taps dummies ring name} optional {}}
+        cap {needed {device unit pattern dummies ring name} optional {}}
+        array {needed {device unit pattern dummies ring name} optional {}}
+        ring {needed {ring opening name} optional {}}
+        tree {needed {primitive levels unit punit ring name} optional {}}
+    }
     variable primitives {diffpair_cc mirror_row}
     variable rings {p n none}
 }
@@ -64,34 +70,37 @@ proc tamematch::read_dict {path} {
 }
 
 proc tamematch::check_dict {d {where dict}} {
-    variable array_keys
-    variable ring_keys
-    variable mos_keys
-    variable mirror_keys
-    variable primitives
+    variable kinds
     variable devices
     variable rings
 
-    set known [lsort -unique [concat $array_keys $ring_keys $mos_keys $mirror_keys]]
+    set known {}
+    dict for {kind keys} $kinds {
+        lappend known {*}[dict get $keys needed] {*}[dict get $keys optional]
+    }
+    set known [lsort -unique $known]
     foreach key [dict keys $d] {
         if {$key ni $known} {
             fail $where $key "unknown key; accepted keys are [join $known {, }]"
         }
     }
 
-    set optional {}
-    if {![dict exists $d device]} {
-        set needed $ring_keys
-        set kind ring
-    } elseif {[dict exists $devices [dict get $d device]] && [dict get $devices [dict get $d device] kind] eq "mos"} {
-        set needed [concat $array_keys $mos_keys]
-        set kind mos
-        if {[dict exists $d primitive] && [dict get $d primitive] eq "mirror_row"} {
-            set optional $mirror_keys
-        }
-    } else {
-        set needed $array_keys
+    # Kind of cell: a device names its own, a cell with no device is a ring or the trim tree
+    if {[dict exists $d device]} {
+        set device [dict get $d device]
         set kind array
+        if {[dict exists $devices $device]} {
+            set kind [dict get $devices $device kind]
+        }
+    } elseif {[dict exists $d primitive]} {
+        set kind tree
+    } else {
+        set kind ring
+    }
+    set needed [dict get $kinds $kind needed]
+    set optional [dict get $kinds $kind optional]
+    if {$kind eq "mos" && !([dict exists $d primitive] && [dict get $d primitive] eq "mirror_row")} {
+        set optional {}
     }
     foreach key $needed {
         if {![dict exists $d $key]} {
@@ -113,12 +122,18 @@ proc tamematch::check_dict {d {where dict}} {
         fail $where ring "'$ring' is not a ring type; accepted values are [join $rings {, }]"
     }
 
-    if {$kind eq "ring"} {
-        if {$ring eq "none"} {
-            fail $where ring "'none' is not accepted for a ring cell; accepted values are p, n"
+    switch $kind {
+        ring {
+            if {$ring eq "none"} {
+                fail $where ring "'none' is not accepted for a ring cell; accepted values are p, n"
+            }
+            check_size $where opening [dict get $d opening] {w h} 1.0
+            return $kind
         }
-        check_size $where opening [dict get $d opening] {w h} 1.0
-        return $kind
+        tree {
+            check_tree $where $d
+            return $kind
+        }
     }
 
     set device [dict get $d device]
@@ -131,11 +146,27 @@ proc tamematch::check_dict {d {where dict}} {
     if {![string is integer -strict $dummies] || $dummies < 0 || $dummies > 4} {
         fail $where dummies "'$dummies' is not accepted; accepted values are whole numbers 0 to 4"
     }
-    if {[dict get $devices $device kind] eq "pnp" && $ring ne "p"} {
-        fail $where ring "'$ring' is not accepted for $device, whose collector is the substrate; accepted value is p"
+    if {$kind in {pnp res cap} && $ring ne "p"} {
+        fail $where ring "'$ring' is not accepted for $device, which sits over the substrate; accepted value is p"
+    }
+
+    if {$kind eq "res"} {
+        set units [dict get $d units]
+        if {![string is integer -strict $units] || $units < 1 || $units > 1000} {
+            fail $where units "'$units' is not accepted; accepted values are whole numbers 1 to 1000"
+        }
+        if {[dict get $d taps] ni {all none}} {
+            fail $where taps "'[dict get $d taps]' is not accepted; accepted values are all, none"
+        }
+        return $kind
     }
 
     check_pattern $where [dict get $d pattern]
+    if {$kind eq "cap"} {
+        if {[pattern_groups [dict get $d pattern]] ne "A" || [string first D [dict get $d pattern]] >= 0 || $dummies != 0} {
+            fail $where pattern "'[dict get $d pattern]' with $dummies dummies is not accepted for $device, whose units all lie in parallel; accepted are patterns of A alone with dummies 0"
+        }
+    }
     if {$kind eq "mos"} {
         check_mos $where $d
     }
@@ -314,4 +345,21 @@ proc tamematch::pattern_sums {pattern} {
         incr r
     }
     return $sums
+}
+
+proc tamematch::check_tree {where d} {
+    if {[dict get $d primitive] ne "trim_tree"} {
+        fail $where primitive "'[dict get $d primitive]' is not accepted in a cell with no device; accepted value is trim_tree"
+    }
+    set levels [dict get $d levels]
+    if {![string is integer -strict $levels] || $levels < 1 || $levels > 6} {
+        fail $where levels "'$levels' is not accepted; accepted values are whole numbers 1 to 6"
+    }
+    if {[dict get $d ring] ne "p"} {
+        fail $where ring "'[dict get $d ring]' is not accepted for the trim tree; accepted value is p"
+    }
+    check_unit $where nfet_g5v0d10v5 [dict get $d unit]
+    if {[catch {check_unit $where pfet_g5v0d10v5 [dict get $d punit]} message]} {
+        return -code error -errorcode {TAMEMATCH punit} [string map {"key unit:" "key punit:"} $message]
+    }
 }

@@ -232,6 +232,12 @@ proc tamematch::draw_cell {d} {
         mos {
             draw_mos_array $d
         }
+        res {
+            draw_res_string $d
+        }
+        cap {
+            draw_cap_array $d
+        }
         default {
             return -code error -errorcode {TAMEMATCH build} "device $device: no generator is built for it yet"
         }

@@ -6,14 +6,33 @@ proc tamematch::port_of {letter} {
 
 proc tamematch::ports {d} {
     variable devices
+    if {[dict exists $d primitive] && [dict get $d primitive] eq "trim_tree"} {
+        set inputs [expr {1 << [dict get $d levels]}]
+        return [concat [lmap i [range 0 [expr {$inputs - 1}]] {string cat t $i}] \
+            [lmap k [range 0 [expr {[dict get $d levels] - 1}]] {string cat trim $k}] out vdd vss]
+    }
     if {![dict exists $d device]} {
         return [list [rail_of [dict get $d ring]]]
     }
-    set groups [lmap g [pattern_groups [dict get $d pattern]] {string tolower $g}]
+    set groups {}
+    if {[dict exists $d pattern]} {
+        set groups [lmap g [pattern_groups [dict get $d pattern]] {string tolower $g}]
+    }
     set rail [rail_of [dict get $d ring]]
     switch [dict get $devices [dict get $d device] kind] {
         pnp {
             set ports [lmap g $groups {string cat e $g}]
+        }
+        res {
+            set count [dict get $d units]
+            if {[dict get $d taps] eq "all"} {
+                set ports [lmap i [range 0 $count] {string cat t $i}]
+            } else {
+                set ports {a b}
+            }
+        }
+        cap {
+            set ports [concat [lmap g $groups {string cat p $g}] [lmap g $groups {string cat n $g}]]
         }
         mos {
             if {[dict get $d primitive] eq "diffpair_cc"} {
@@ -46,7 +65,9 @@ proc tamematch::spice_text {d source} {
     set lines [list "* $name, written by tcl/tamematch from $source" \
         ".subckt $name [join [ports $d] { }]"]
 
-    if {[dict exists $d device]} {
+    if {[dict exists $d primitive] && [dict get $d primitive] eq "trim_tree"} {
+        lappend lines {*}[tree_instances $d]
+    } elseif {[dict exists $d device]} {
         set device [dict get $d device]
         set model [dict get $devices $device model]
         switch [dict get $devices $device kind] {
@@ -61,6 +82,20 @@ proc tamematch::spice_text {d source} {
             }
             mos {
                 lappend lines {*}[mos_instances $d $model]
+            }
+            res {
+                lappend lines {*}[res_instances $d]
+            }
+            cap {
+                set count {}
+                foreach unit [placement $d 1 1] {
+                    set letter [lindex $unit 0]
+                    set x [string tolower $letter]
+                    dict incr count $letter
+                    set nets [expr {$letter eq "D" ? {vss vss} : [list p$x n$x]}]
+                    lappend lines "XC$letter[dict get $count $letter] [join $nets { }] $model\
+                        w=[dict get $d unit w] l=[dict get $d unit l]"
+                }
             }
             default {
                 return -code error -errorcode {TAMEMATCH build} \
@@ -117,6 +152,72 @@ proc tamematch::mos_instances {d model} {
                 }
             }
             lappend lines "$name [join $nets { }] $rail $model w=$w l=$l"
+        }
+    }
+    return $lines
+}
+
+proc tamematch::range {from to} {
+    set values {}
+    for {set i $from} {$i <= $to} {incr i} {
+        lappend values $i
+    }
+    return $values
+}
+
+# Kit pin order r0 r1 sub. Units run left to right, dummies first and last.
+proc tamematch::res_instances {d} {
+    set w [dict get $d unit w]
+    set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    set l [dict get $d unit l]
+    set count [dict get $d units]
+    set taps [expr {[dict get $d taps] eq "all"}]
+    set lines {}
+    set dummy 0
+    for {set i 0} {$i < [dict get $d dummies]} {incr i} {
+        lappend lines "XRD[incr dummy] vss vss vss $model l=$l"
+    }
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$taps} {
+            set low t[expr {$i - 1}]
+            set high t$i
+        } else {
+            set low [expr {$i == 1 ? "a" : "j[expr {$i - 1}]"}]
+            set high [expr {$i == $count ? "b" : "j$i"}]
+        }
+        lappend lines "XR$i $low $high vss $model l=$l"
+    }
+    for {set i 0} {$i < [dict get $d dummies]} {incr i} {
+        lappend lines "XRD[incr dummy] vss vss vss $model l=$l"
+    }
+    return $lines
+}
+
+# Level k passes input 0 while trim k is low and input 1 while it is high; each input has a
+# transmission gate of one nfet and one pfet. Kit pin order d g s b.
+proc tamematch::tree_instances {d} {
+    set levels [dict get $d levels]
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+    set n "w=[dict get $d unit w] l=[dict get $d unit l]"
+    set p "w=[dict get $d punit w] l=[dict get $d punit l]"
+    set lines {}
+    for {set k 0} {$k < $levels} {incr k} {
+        lappend lines "XIN$k trimb$k trim$k vss vss $nfet $n"
+        lappend lines "XIP$k trimb$k trim$k vdd vdd $pfet $p"
+    }
+    for {set k 0} {$k < $levels} {incr k} {
+        set muxes [expr {1 << ($levels - 1 - $k)}]
+        for {set j 0} {$j < $muxes} {incr j} {
+            set out [expr {$k == $levels - 1 ? "out" : "l[expr {$k + 1}]_$j"}]
+            foreach side {0 1} {
+                set input [expr {2 * $j + $side}]
+                set in [expr {$k == 0 ? "t$input" : "l${k}_$input"}]
+                set on [expr {$side ? "trim$k" : "trimb$k"}]
+                set off [expr {$side ? "trimb$k" : "trim$k"}]
+                lappend lines "XTN${k}_${input} $out $on $in vss $nfet $n"
+                lappend lines "XTP${k}_${input} $out $off $in vdd $pfet $p"
+            }
         }
     }
     return $lines

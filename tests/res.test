@@ -1,0 +1,31 @@
+# RES_STRING AND MIM DICTS
+set refused_res {
+    res_width.dict    {*key unit: w 1.0 is not a width of res_high_po; accepted values are 0.35, 0.69, 1.41, 2.85, 5.73}
+    res_short.dict    {*key unit: l 0.45 is under the minimum for res_high_po; accepted values are 0.5 um or more}
+    res_units.dict    {*key units: '1001' is not accepted; accepted values are whole numbers 1 to 1000}
+    res_taps.dict     {*key taps: 'some' is not accepted; accepted values are all, none}
+    res_garbled.dict  {*not a dict of key and value pairs*}
+    res_pattern.dict  {*key pattern: not accepted in a cell of kind res*}
+    res_ring_n.dict   {*key ring: 'n' is not accepted for res_high_po*accepted value is p}
+    cap_small.dict    {*key unit: w 1.995 is under the minimum for cap_mim_m3_1; accepted values are 2.0 um or more}
+    cap_large.dict    {*key unit: {w 30.005 l 10} is over the maximum for cap_mim_m3_1*}
+    cap_groups.dict   {*key pattern: 'AB/BA' with 0 dummies is not accepted for cap_mim_m3_1*}
+    cap_garbled.dict  {*not a dict of key and value pairs*}
+}
+foreach {file message} $refused_res {
+    test res.refused.$file [list tamematch::read_dict [case dict/$file]] $message error
+}
+
+# UNIT RESISTANCE BY HAND
+# The kit's res_high_po has one head of 345.83 ohm um over (weff + 0.1558) and a body of
+# 325 ohm a square over (l + 0.247) by weff, with weff = w - 0.001 at the typical corner and the
+# body's tnom of 30 C. For w 0.69 and l 2.7 that is 409.4 + 1390.1 = 1799.5 ohm. The extracted unit
+# between t0 and t1 of string_trim must read within 1 % of it at 27 C, which a missing head
+# (-23 %) or a factor of 2 fails.
+set weff [expr {0.69 - 0.001}]
+set hand [expr {345.8312 / ($weff + 0.1558) + 325.0 * (2.7 + 0.247) / $weff}]
+test res.unit.hand {format %.1f $hand} 1799.5
+test res.unit.extracted {
+    set unit [lindex [trim::read_values [spice_run string_unit tt] unit] 0]
+    expr {abs($unit / $hand - 1.0) < 0.01}
+} 1

@@ -1,0 +1,43 @@
+# TRIM FIGURES
+
+# An ideal 64-code line from 270 mV in steps of 0.9 mV, and copies with one code moved
+proc line {{moved {}}} {
+    set volts {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend volts [expr {0.270 + $code * 0.0009}]
+    }
+    foreach {code shift} $moved {
+        lset volts $code [expr {[lindex $volts $code] + $shift * 0.0009}]
+    }
+    return $volts
+}
+proc rounded {values} {
+    lmap v $values {format %.3f $v}
+}
+
+test trim.lsb.line {format %.6f [trim::lsb [line]]} 0.000900
+test trim.lsb.short {trim::lsb [lrepeat 64 0.3]} {*code 63 is not above code 0} error
+test trim.lsb.count {trim::lsb [lrange [line] 0 62]} {*63 values, not 64} error
+test trim.lsb.garbled {trim::lsb [lreplace [line] 5 5 nan?]} {*'nan?' is not a number} error
+
+test trim.line.ideal {expr {[lindex [trim::line_error [line]] 0] < 1e-9}} 1
+test trim.line.low {rounded [trim::line_error [line {10 -0.11 20 0.05}]]} {0.110 10.000}
+test trim.line.high {rounded [trim::line_error [line {10 0.05 20 0.11}]]} {0.110 20.000}
+
+test trim.shifts.ideal {rounded [trim::bit_shifts [line]]} {1.000 2.000 4.000 8.000 16.000 -32.000}
+test trim.weight.ideal {expr {[lindex [trim::weight_error [line]] 0] < 1e-9}} 1
+test trim.weight.bit0_past {rounded [trim::weight_error [line {33 0.51}]]} {0.510 0.000}
+test trim.weight.worst_first {rounded [trim::weight_error [line {33 0.3 40 0.2}]]} {0.300 0.000}
+test trim.weight.worst_last {rounded [trim::weight_error [line {33 0.2 40 0.3}]]} {0.300 3.000}
+
+# A tap short merges codes 32 and 33: bit 0 then shifts by nothing, an error of 1 LSB
+test trim.weight.tap_short {rounded [trim::weight_error [line {33 -1}]]} {1.000 0.000}
+
+test trim.dnl.ideal {lmap v [trim::dnl [line]] {expr {abs($v) < 1e-9}}} {1 1}
+test trim.dnl.step {rounded [trim::dnl [line {40 0.6}]]} {-0.600 0.600}
+test trim.dnl.order {rounded [trim::dnl [line {20 -0.3 40 0.6}]]} {-0.600 0.600}
+
+test trim.read.values {trim::read_values [case spice/values.txt] {lsb v(out)}} {0.0009 0.301}
+test trim.read.missing {trim::read_values [case spice/values.txt] {v(t64)}} {*no value for v(t64)} error
+test trim.read.garbled {trim::read_values [case spice/values.txt] {bad}} {*bad = 'nan' is not a number} error
+test trim.read.no_file {trim::read_values [case spice/none.txt] {lsb}} {*cannot read the simulator output} error
