@@ -25,14 +25,15 @@ proc lef_size {path} {
     return [list $w $h]
 }
 
-# Runs an ngspice deck from tests/cases/spice with the kit's path and the corner put in, from the
+# Runs an ngspice deck from tests/cases/spice with the kit's path, the corner and any further
+# placeholders put in, from the
 # project's root so that its .spiceinit holds ngspice to one thread. Returns the output's path.
-proc spice_run {name corner} {
+proc spice_run {name corner {more {}}} {
     global env
     set folder [file join build tests spice]
     file mkdir $folder
     set handle [open [file join tests cases spice $name.sp] r]
-    set deck [string map [list PDK_ROOT $env(PDK_ROOT) CORNER $corner] [read $handle]]
+    set deck [string map [concat [list PDK_ROOT $env(PDK_ROOT) CORNER $corner] $more] [read $handle]]
     close $handle
     set path [file join $folder $name.$corner.sp]
     set handle [open $path w]
@@ -43,4 +44,21 @@ proc spice_run {name corner} {
         error "ngspice on $path failed: $message"
     }
     return $output
+}
+
+# Control lines that solve the string and tree at every trim code, print the output and the
+# selected tap, then put 100 nA into the output at code 32 to read the tree's on-resistance
+proc code_sweep {vdd} {
+    set lines {}
+    for {set code 0} {$code < 64} {incr code} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines op "let out$code = v(out)" "let tap$code = v(t$code)" "print out$code tap$code"
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "alter vtrim$bit dc = [expr {(32 >> $bit) & 1 ? $vdd : 0}]"
+    }
+    lappend lines "alter iprobe dc = 100n" op "let tree_ohm = (v(out) - v(t32)) / 100n" "print tree_ohm"
+    return [join $lines \n]
 }

@@ -1,0 +1,54 @@
+Resistor unit
+=============
+
+Every resistor of bgr300 is a whole number of one res_high_po unit, so the ratios of R1, R2 and the output string hold over temperature and the res corners. The unit is set by the trim LSB and the output branch current.
+
+Choice
+------
+
+- The LSB target is 0.8 to 1.0 mV (the architecture, Budget). We take 0.9 mV.
+- The core mirror mirror_row has branch units in the ratio 4 : 4 : 1, so the output branch carries a quarter of the 2 uA core branch current, 0.5 uA.
+- The unit is therefore 0.9 mV / 0.5 uA = 1.8 kOhm.
+
+The kit's res_high_po model has one head of 345.83 Ohm um over (weff + 0.1558 um) and a body of 325 Ohm a square over a length l + 0.247 um, with weff = w - 0.001 um at the typical corner. At w = 0.69 um and l = 2.7 um the head is 409.4 Ohm and the body 1390.1 Ohm, 1799.5 Ohm in all. We keep w = 0.69 um because at 0.35 um the head, which has its own corner and no temperature coefficient in the model, would be 40 % of the unit instead of 23 %, and at 1.41 um the unit would need four times the area.
+
+The run of ``res.unit.extracted`` in tests/res.test reads 1797.3 Ohm between taps t0 and t1 of the extracted string_trim at tt and 27 C, within 0.2 % of the hand figure.
+
+Resistors
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Target
+     - Units
+     - Value
+     - Cell
+   * - R1a, R1b
+     - 620 kOhm
+     - 344
+     - 619.2 kOhm
+     - r1, used twice
+   * - R2
+     - 60 kOhm
+     - 33
+     - 59.4 kOhm
+     - r2
+   * - Output string below tap 0
+     - about 270 mV
+     - 301
+     - 541.8 kOhm
+     - string_low
+   * - Output string with taps t0 to t63
+     - 63 steps of one LSB
+     - 63
+     - 113.4 kOhm
+     - string_trim
+
+With 0.5 uA in the string, tap t0 sits at 301 LSB, or 270.9 mV, code 32 at 333 LSB, or 299.7 mV, and code 63 at 364 LSB, or 327.6 mV. The trim range is thus 28.8 mV below and 27.9 mV above the untrimmed code, against the 25 mV each way that the budget asks. These are hand figures from the nominal unit. The bgr300 schematic sets the real currents, and its trim bench measures the range.
+
+Layout
+------
+
+Each resistor cell is one row of units standing side by side at a 1.29 um pitch, joined in series alternately at their top and bottom heads, with two dummy units at each end tied to the ring. A joint that is a pin rises on metal2 past the P+ ring. The cells come from cells/r1.dict, cells/r2.dict, cells/string_low.dict and cells/string_trim.dict.

@@ -25,10 +25,17 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | diffpair_cc_n | nfet_g5v0d10v5, units of 2 x 1 um | ABAB/BABA with one ring of dummy units | da, db, ga, gb, s, vss |
 | mirror_row | pfet_g5v0d10v5, units of 15 x 30 um, cascodes of 15 x 4 um | ABBACABBA with a dummy at each end of both rows, no diode | g, cg, sa, sb, sc, da, db, dc, vdd |
 | mirror_row_n | nfet_g5v0d10v5, units of 10 x 20 um | ABBAABBA with a dummy at each end, diode on A | g, sa, sb, db, vss |
+| r1 | res_high_po, units of 0.69 x 2.7 um | 344 units in series, two dummies at each end | a, b, vss |
+| r2 | res_high_po, the same unit | 33 units | a, b, vss |
+| string_low | res_high_po, the same unit | 301 units | a, b, vss |
+| string_trim | res_high_po, the same unit | 63 units with a pin at every joint | t0 to t63, vss |
+| mim_unit | cap_mim_m3_1, 10 x 10 um | one unit | pa (top plate), na (bottom plate), vss |
 
 diffpair_cc is the amplifier input pair of bgr300 (800 um2 of gate a side), mirror_row its cascoded core mirror (1,800 um2 for each branch and 450 um2 for the output) and mirror_row_n the amplifier's first-stage load. diffpair_cc_n shows the pair generator on the other device.
 
 The PNP unit is drawn from Magic's layers to the kit's W3p40L3p40 geometry, and the kit's fixed cell is never read. Neighbouring units share one collector tap stripe, and the outer stripes form the P+ ring. Each group's emitters run on metal2 tracks to a metal3 bus above the ring, one bus a group.
+
+Every resistor is a whole number of one 1.8 kOhm unit, chosen in doc/resistors.rst. A resistor cell is one row of units joined in series at alternate heads, and a joint that is a pin rises on metal2 past the ring. A MIM cell puts its units in parallel under one metal4 top plate over one metal3 bottom plate.
 
 A MOS unit has its channel along x, with its gate contact below the diffusion and its source and drain contacts rising on metal1 to a channel of metal2 tracks above. Each net runs on its tracks to a metal3 trunk beyond the right side of the ring, which carries the pin. Dummies tie every terminal to rail tracks that drop onto the ring. A well tap stripe runs between every two rows, so no diffusion lies more than 15 um from a tap.
 
@@ -46,10 +53,12 @@ A MOS unit has its channel along x, with its gate contact below the diffusion an
 | primitive | for a MOS device, diffpair_cc or mirror_row | mirror_row |
 | diode | for a mirror_row, the group whose drain is tied to the common gate, or none (the default) | A |
 | cascode | for a mirror_row, w and l of a cascode row above the main row, or none (the default) | {w 15 l 4} |
+| units | for res_high_po, the number of units in series | 344 |
+| taps | for res_high_po, all to bring every joint out as a pin, or none | all |
 
 A diffpair_cc holds groups A and B with a common source. A mirror_row is one row with a common gate and its own source and drain pins for each group, so an amplifier can drive the gate and each branch can take degeneration or a cascode.
 
-A bad dict gets one error naming the key and the accepted values, and nothing is written. The check refuses unknown and missing keys, ragged patterns, patterns whose group centroids differ, and sizes off the 5 nm grid or under the kit's minimum. res_high_po and cap_mim_m3_1 pass the dict check and are then refused by the build, since their generators are not built yet.
+A bad dict gets one error naming the key and the accepted values, and nothing is written. The check refuses unknown and missing keys, ragged patterns, patterns whose group centroids differ, and sizes off the 5 nm grid or under the kit's minimum. A res_high_po cell takes units and taps in place of a pattern, and a cap_mim_m3_1 cell takes a pattern of A alone with no dummies.
 
 ## Files
 
