@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today pnp8_cc, ring_p, ring_n, diffpair_cc, mirror_row and the invariant checker are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
+This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM unit, the trim tree and the invariant checker are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -63,7 +63,7 @@ Findings of the design review
      - The short merges taps 32 and 33, so bit 0's own shift is 0. A ratio against it is a domain error in Tcl, a crash rather than a caught fault.
      - low
      - The LSB is always the 64-code span, (V63 - V0) / 63. The fault then gives an error of 1.0 LSB on bit 0 and 0.52 to 0.98 LSB on the other bits.
-     - A tcltest case of the trim routine with one zero step, to come with the bgr300 schematic and the trim routine. The trim_tap_short fault, which must fail spec:trim_bit_weight and lvs, comes with the bgr300 layout and extraction.
+     - tcl/trim/figures.tcl takes the LSB from the 64-code span, and tests/trim.test merges codes 32 and 33 (trim.weight.tap_short) and reads an error of 1.0 LSB on bit 0 with no crash. The trim bench that prints trim.weight_err_lsb comes with the bgr300 schematic, and the trim_tap_short fault, which must fail spec:trim_bit_weight and lvs, with the bgr300 layout and extraction.
    * - 9
      - The planned benches did not fit CI's 60 minutes on 2 cores.
      - On a stand-in core the planned rows needed about 93 CPU minutes, or 47 minutes on 2 cores, for simulation alone.

@@ -10,6 +10,7 @@ lappend auto_path [file join $root tcl]
 package require tamematch
 source [file join $root tcl tamematch draw.tcl]
 source [file join $root tcl tamematch draw_mos.tcl]
+source [file join $root tcl tamematch draw_tree.tcl]
 source [file join $root tcl tamematch draw_res.tcl]
 source [file join $root tcl tamematch draw_cap.tcl]
 

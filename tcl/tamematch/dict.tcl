@@ -362,4 +362,9 @@ proc tamematch::check_tree {where d} {
     if {[catch {check_unit $where pfet_g5v0d10v5 [dict get $d punit]} message]} {
         return -code error -errorcode {TAMEMATCH punit} [string map {"key unit:" "key punit:"} $message]
     }
+
+    # Each nfet and its pfet share one column of the tree
+    if {abs([dict get $d unit l] - [dict get $d punit l]) > 1e-9} {
+        fail $where punit "l [dict get $d punit l] differs from the nfet's l [dict get $d unit l]; accepted is the same l for both"
+    }
 }

@@ -220,6 +220,10 @@ proc tamematch::draw_ring_cell {d} {
 
 proc tamematch::draw_cell {d} {
     variable devices
+    if {[option $d primitive {}] eq "trim_tree"} {
+        draw_trim_tree $d
+        return
+    }
     if {![dict exists $d device]} {
         draw_ring_cell $d
         return

@@ -30,10 +30,13 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | string_low | res_high_po, the same unit | 301 units | a, b, vss |
 | string_trim | res_high_po, the same unit | 63 units with a pin at every joint | t0 to t63, vss |
 | mim_unit | cap_mim_m3_1, 10 x 10 um | one unit | pa (top plate), na (bottom plate), vss |
+| trim_tree | nfet_g5v0d10v5 1 x 0.5 um and pfet_g5v0d10v5 2 x 0.5 um | six levels of transmission gates and six inverters, level k switched by trim k | t0 to t63, trim0 to trim5, out, vdd, vss |
 
 diffpair_cc is the amplifier input pair of bgr300 (800 um2 of gate a side), mirror_row its cascoded core mirror (1,800 um2 for each branch and 450 um2 for the output) and mirror_row_n the amplifier's first-stage load. diffpair_cc_n shows the pair generator on the other device.
 
 The PNP unit is drawn from Magic's layers to the kit's W3p40L3p40 geometry, and the kit's fixed cell is never read. Neighbouring units share one collector tap stripe, and the outer stripes form the P+ ring. Each group's emitters run on metal2 tracks to a metal3 bus above the ring, one bus a group.
+
+The trim tree selects tap t of the code on trim5 to trim0 onto out. Level 0 sits in one band below the N-well with its 64 inputs on metal2 pins along the bottom edge at a 2.2 um pitch, and levels 1 to 5 sit above as an in-order binary tree. The checker holds the tree and the MIM cells to their ring alone, since they are no matched arrays.
 
 Every resistor is a whole number of one 1.8 kOhm unit, chosen in doc/resistors.rst. A resistor cell is one row of units joined in series at alternate heads, and a joint that is a pin rises on metal2 past the ring. A MIM cell puts its units in parallel under one metal4 top plate over one metal3 bottom plate.
 
@@ -64,13 +67,14 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 
 | Path | Contents |
 |---|---|
-| tcl/tamematch/ | dict check, placement, SPICE writer, netlist reader, Magic drawing |
+| tcl/tamematch/ | dict check, placement, SPICE writer, netlist reader, Magic drawing of each kind of cell |
 | tcl/build.tcl | the Magic batch script that builds one cell |
 | tcl/check/ | the invariant checker |
+| tcl/trim/ | trim figures from the output at each code: LSB from the 64-code span, line error, bit weights, DNL |
 | cells/ | one dict for each generated cell |
 | signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
 | tests/ | our own tests (`tclsh tests/run.tcl`), inputs we write in tests/cases/ |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, resistors.rst |
 | build/ | everything generated, ignored by git |
 
 ## Invariant checker
