@@ -8,11 +8,7 @@ proc build_fail {message} {
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require tamematch
-source [file join $root tcl tamematch draw.tcl]
-source [file join $root tcl tamematch draw_mos.tcl]
-source [file join $root tcl tamematch draw_tree.tcl]
-source [file join $root tcl tamematch draw_res.tcl]
-source [file join $root tcl tamematch draw_cap.tcl]
+source [file join $root tcl tamematch layout.tcl]
 
 set source $env(TAMEMATCH_DICT)
 set out $env(TAMEMATCH_OUT)

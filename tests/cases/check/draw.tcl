@@ -4,10 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname [file dirname $here]]]
 lappend auto_path [file join $root tcl]
 package require tamematch
-source [file join $root tcl tamematch draw.tcl]
-source [file join $root tcl tamematch draw_mos.tcl]
-source [file join $root tcl tamematch draw_res.tcl]
-source [file join $root tcl tamematch draw_cap.tcl]
+source [file join $root tcl tamematch layout.tcl]
 
 set pitch 6.7
 
