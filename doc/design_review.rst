@@ -89,13 +89,13 @@ Cases of the second review
      - State today
    * - 1. The start-up branch can let go while the core is still in its dead zone.
      - A running branch at -40 C carries 0.8 V / 620 kOhm + 41.8 mV / 60 kOhm = 1.29 + 0.70 = 2.0 uA, where 41.8 mV is VT ln 8 at -40 C. Half of that is 1.0 uA, the very current below which the architecture, Reference core, says the branch tops differ by less than 1 mV. The amplifier offset sigma is 0.64 mV, the 0.45 mV of the pair and of the load in quadrature, and a 0.2 % mirror error is 1.2 mV at the 0.62 V that 1.0 uA makes across R1. A sample 2 mV in the wrong sense is therefore ordinary, and it would rest near 150 mV. By the diode equation Q1 carries under 0.1 nA at that point, so a replica of its emitter current cannot mark it either. The case holds.
-     - The rule stands on tamematch:bgr300:schematic. The start-up holds until Q1's emitter current reaches half its running value at every corner, where the branch-top difference must exceed the 4-sigma sum of amplifier, mirror and resistor errors. By the diode equation with the plan's R1 and R2, that point lies near 1.6 uA per branch at -40 C with the tops about 18 mV apart, so the rule looks reachable. Not simulated.
+     - Still open and listed on tamematch:bgr300:schematic and bgr300:spec:tc_box*. The first bgr300 schematic senses the bias diode's copy of the core current against a stack of weak pfets whose current moves with the supply, so it lets go at 26 to 87 % of the running current. The tc bench at ss_27 and 3.0 V shows the case: the dc sweep rests on a partial-current state with about 100 mV at code 32 from -40 to 20 C. The rule stays as written, release on Q1's emitter current at half its running value at every corner, where by the diode equation the branch tops are about 18 mV apart.
    * - 2. No start-up run combines mismatch with a slow supply ramp.
      - The locked rows startup_settle_mismatch and startup_not_stuck_mismatch run only the 1 us ramp at 3.0 V. A 5 pF capacitor on the mirror gate carries C dV/dt = 5 pF x 3 V / 1 us = 15 uA on that ramp, more than seven times a branch's running current, and 15 nA on the 1 ms ramp. The fast ramp can thus kick a sample out of the dead zone that the slow ramp would leave in it. The plan gives no value for the compensation capacitor yet, so the 5 pF is the case's own figure, but the argument holds for any capacitor of that order. The case holds.
-     - The rule stands on bgr300:spec:startup_settle*. Own rows on startup.settle_us and startup.final_mv run the 1 ms ramp at 3.0 V on the same 20 samples at tt_m40 and ss_m40. At the plan's 28 s for a 1 ms transient these 40 runs add about 19 CPU minutes, which brings the simulation estimate of the architecture, CI, to about 79 CPU minutes, or 40 minutes on 2 cores before building, DRC, LVS and extraction. Not simulated.
+     - Not built yet. The rule stands on bgr300:spec:startup_settle*. Own rows on startup.settle_us and startup.final_mv run the 1 ms ramp at 3.0 V on the same 20 samples at tt_m40 and ss_m40. At the plan's 28 s for a 1 ms transient these 40 runs add about 19 CPU minutes, which brings the simulation estimate of the architecture, CI, to about 79 CPU minutes, or 40 minutes on 2 cores before building, DRC, LVS and extraction. Not simulated.
    * - 3. The listed primitives cannot build the cascoded, amplifier-driven mirror.
      - The amplifier drives the core mirror's gate, so that mirror has no diode unit, and its cascodes share one gate but need their own source and drain in each branch (the architecture, Reference core). The architecture, Primitives, gives mirror_row one diode unit and diffpair_cc a common source, so neither fits. The case holds.
      - Fixed in mirror_row. Its diode is a dict key that defaults to none, every group has its own source and drain pin around one common gate, and an optional cascode row adds a common cascode gate. The cell mirror_row (ABBACABBA, no diode, cascoded) passes drc, lvs, pex and lef in ``signoff run`` and the three invariants in ``make check``, and tests/mos.test reads its gate area per group from the extracted netlist.
    * - 4. The noise row can pass on a reading the plan knows is too low.
      - The architecture, Known traps, says the kit's .noise reads low through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The plan quotes the tap node only in the datasheet and only where the vref figure is not a valid reading, while dc.noise_uvrms is the vref figure. The budget gives 10.5 uV for a 20/20 um load alone against the 10 uV row, so the true noise sits near the limit and a low reading such as 4 uV would pass. The case holds. noise_01_10 is a stretch row that gates nothing, so the harm is a false figure in the datasheet rather than a false sign-off.
-     - The rule stands on tamematch:bgr300:schematic. dc.noise_uvrms is the noise at the selected tap node plus the tree's calculated thermal noise, added in power, and the direct vref reading is printed apart and left unchecked. The tree's thermal share over 0.1 to 10 Hz is about 0.13 uV at 27 C even for 100 kOhm of tree, so the row is in effect the tap-node reading. Not simulated.
+     - Fixed in the dc bench. dc.noise_uvrms is the noise at tap t32 with the tree's thermal noise added in power, taken for its 16.4 kOhm on-resistance at 398 K as a bound, and the direct vref reading is printed apart as dc.noise_vref_uvrms and judged by no row. tests/bench.test checks the sum on a stand-in with 1 MOhm at the tap (0.409 uV by hand). On the schematic the row reads 21 to 52 uV and is missed.

@@ -3,9 +3,10 @@ set refused_mos {
     diffpair_three_groups.dict    {*key pattern: 'ABCCBA' holds groups A, B, C; a diffpair_cc takes exactly A and B}
     diffpair_ring_p.dict          {*key ring: 'p' is not accepted for pfet_g5v0d10v5*accepted value is n}
     diffpair_garbled.dict         {*not a dict of key and value pairs*}
-    diffpair_under_minimum.dict   {*key unit: w 0.415 is under the minimum for pfet_g5v0d10v5; accepted values are 0.42 um or more}
+    diffpair_under_minimum.dict   {*key unit: w 0.695 is under the minimum for pfet_g5v0d10v5; accepted values are 0.7 um or more}
     diffpair_aab_abb.dict         {*key pattern: the centroids of groups A and B in 'AAB/ABB' differ*}
     diffpair_diode.dict           {*key diode: not accepted in a cell of kind mos*}
+    diffpair_too_long.dict        {*key unit: {w 10 l 20.005} is over the maximum for pfet_g5v0d10v5; accepted values are up to w 100.0 and l 20.0 um}
     mirror_two_rows.dict          {*key pattern: 'ABBA/BAAB' has more than one row; a mirror_row takes one row}
     mirror_diode_unknown.dict     {*key diode: 'Z' is not accepted; accepted values are none, A, B, C}
     mirror_cascode_short.dict     {*key cascode: l 0.45 is under the minimum for pfet_g5v0d10v5; accepted values are 0.5 um or more}
@@ -21,12 +22,13 @@ foreach {file message} $refused_mos {
 
 # GATE AREA FOR EACH GROUP
 # Extracted by signoff against the dict's subcircuit, and against the hand figure: the pair's
-# 4 units of 10 x 20 um, the mirror's 4 core units and 1 output unit of 15 x 30 um with cascodes of
-# 15 x 4 um, the load's 4 units of 10 x 20 um and the small pair's 4 units of 2 x 1 um.
+# 4 units of 10 x 20 um, the mirror's 4 units for each core branch, 2 for the tail and the bias
+# and 1 for the output, of 15 x 20 um with cascodes of 15 x 4 um, the load's 4 units of
+# 10 x 20 um and the small pair's 4 units of 2 x 1 um.
 set hand {
     diffpair_cc   {vdd {da,ga,s 800 db,gb,s 800}}
     diffpair_cc_n {vss {da,ga,s 8 db,gb,s 8}}
-    mirror_row    {vdd {cg,da 240 cg,db 240 cg,dc 60 g,sa 1800 g,sb 1800 g,sc 450}}
+    mirror_row    {vdd {cg,da 240 cg,db 240 cg,dc 60 cg,df 120 cg,dt 120 g,sa 1200 g,sb 1200 g,sc 300 g,sf 600 g,st 600}}
     mirror_row_n  {vss {db,g,sb 800 g,sa 800}}
 }
 dict for {cell expected} $hand {

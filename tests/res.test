@@ -35,7 +35,7 @@ set refused_tree {
     tree_lengths.dict   {*key punit: l 0.6 differs from the nfet's l 0.5; accepted is the same l for both}
     tree_levels.dict    {*key levels: '7' is not accepted; accepted values are whole numbers 1 to 6}
     tree_primitive.dict {*key primitive: 'tree' is not accepted in a cell with no device; accepted value is trim_tree}
-    tree_punit.dict     {*key punit: w 0.4 is under the minimum for pfet_g5v0d10v5; accepted values are 0.42 um or more}
+    tree_punit.dict     {*key punit: w 0.695 is under the minimum for pfet_g5v0d10v5; accepted values are 0.7 um or more}
 }
 foreach {file message} $refused_tree {
     test res.refused.$file [list tamematch::read_dict [case dict/$file]] $message error

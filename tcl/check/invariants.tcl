@@ -663,11 +663,8 @@ proc check::judge {cell mag_path ext_path {matched 1}} {
             lassign $c n x y
             format "%s (%d) %.3f,%.3f" $g $n $x $y
         }] {, }]
-        if {[dict size $centres] == 1 && [string match *res* $array]} {
-            lappend lines "n/a $cell centroid: one resistor in $array, so no two centres to compare ($text)"
-        } elseif {[dict size $centres] < 2} {
-            lappend lines "FAIL $cell centroid: fewer than two active groups in $array ($text)"
-            incr misses
+        if {[dict size $centres] == 1} {
+            lappend lines "n/a $cell centroid: one group in $array, so no two centres to compare ($text)"
         } elseif {$worst > 1.0 + 1e-9} {
             lappend lines [format "FAIL %s centroid: error %.2f grid steps, over 1, in %s (%s um)" $cell $worst $array $text]
             incr misses

@@ -2,16 +2,18 @@ namespace eval tamematch {
     variable grid 0.005
 
     # DEVICES
-    # Each device names its kind, the kit model it extracts as, and its size bounds in um.
+    # Each device names its kind, the kit model it extracts as, and its size bounds in um. The
+    # kit bins the 5 V MOS models up to l = 20.2 um, and a longer device finds no model. Our MOS
+    # unit needs 0.7 um of width for its source and drain contacts, above the kit's 0.42 um.
     variable devices {
         pnp_05v5 {
             kind pnp model sky130_fd_pr__pnp_05v5_W3p40L3p40 sizes {{w 3.4 l 3.4}}
         }
         nfet_g5v0d10v5 {
-            kind mos model sky130_fd_pr__nfet_g5v0d10v5 wmin 0.42 lmin 0.5
+            kind mos model sky130_fd_pr__nfet_g5v0d10v5 wmin 0.7 lmin 0.5 wmax 100.0 lmax 20.0
         }
         pfet_g5v0d10v5 {
-            kind mos model sky130_fd_pr__pfet_g5v0d10v5 wmin 0.42 lmin 0.5
+            kind mos model sky130_fd_pr__pfet_g5v0d10v5 wmin 0.7 lmin 0.5 wmax 100.0 lmax 20.0
         }
         res_high_po {
             kind res model sky130_fd_pr__res_high_po widths {0.35 0.69 1.41 2.85 5.73} lmin 0.5

@@ -1,0 +1,41 @@
+* bgr300, built from the subcircuits of the project's cells
+.subckt bgr300 vdd vss vref trim5 trim4 trim3 trim2 trim1 trim0
+
+* CORE
+XQ a qb vss pnp8_cc
+XR1A a vss vss r1
+XR1B b vss vss r1
+XR2 b qb vss r2
+
+* MIRROR
+* The amplifier drives the gate of the cascoded mirror. Outputs A and B feed the core, C the
+* output string, F the NMOS bias diode and T the amplifier's tail.
+XM gate nb vdd vdd vdd vdd vdd a b t63 nb tail vdd mirror_row
+
+* AMPLIFIER
+XP load x a b tail vdd diffpair_cc
+XL load vss vss x vss mirror_row_n
+XS x vss gate vss cs_n
+XCC gate x vss mim_comp
+
+* BIAS
+XBN nb vss vss vss pb sense vss bias_n
+XBP pb vdd vdd gate vdd bias_p
+
+* START-UP
+* A stack of four weak pfets charges sense until the bias diode's copy of the core current, group
+* S of bias_n, outweighs it; while sense is high, pull_n pulls the mirror gate down. The stack's
+* gates sit on the bias diode, so it conducts hardest while the core carries no current.
+XSP nb vdd stack1 stack2 stack3 stack1 stack2 stack3 sense vdd startup_p
+XSD sense vss gate vss pull_n
+
+* OUTPUT STRING AND TRIM
+XLOW vss t0 vss string_low
+XTRIM t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
++ t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vss string_trim
+XTREE t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
++ t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 trim0 trim1 trim2 trim3 trim4 trim5
++ vref vdd vss trim_tree
+.ends bgr300

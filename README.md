@@ -23,7 +23,7 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | ring_n | none | a closed thick-oxide N+ tap ring in its own N-well around a 10 x 10 um opening | vdd |
 | diffpair_cc | pfet_g5v0d10v5, units of 10 x 20 um | ABBA/BAAB with one ring of dummy units | da, db, ga, gb, s, vdd |
 | diffpair_cc_n | nfet_g5v0d10v5, units of 2 x 1 um | ABAB/BABA with one ring of dummy units | da, db, ga, gb, s, vss |
-| mirror_row | pfet_g5v0d10v5, units of 15 x 30 um, cascodes of 15 x 4 um | ABBACABBA with a dummy at each end of both rows, no diode | g, cg, sa, sb, sc, da, db, dc, vdd |
+| mirror_row | pfet_g5v0d10v5, units of 15 x 20 um, cascodes of 15 x 4 um | TABBAFCFABBAT with a dummy at each end of both rows, no diode | g, cg, sa, sb, sc, sf, st, da, db, dc, df, dt, vdd |
 | mirror_row_n | nfet_g5v0d10v5, units of 10 x 20 um | ABBAABBA with a dummy at each end, diode on A | g, sa, sb, db, vss |
 | r1 | res_high_po, units of 0.69 x 2.7 um | 344 units in series, two dummies at each end | a, b, vss |
 | r2 | res_high_po, the same unit | 33 units | a, b, vss |
@@ -31,8 +31,14 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | string_trim | res_high_po, the same unit | 63 units with a pin at every joint | t0 to t63, vss |
 | mim_unit | cap_mim_m3_1, 10 x 10 um | one unit | pa (top plate), na (bottom plate), vss |
 | trim_tree | nfet_g5v0d10v5 1 x 0.5 um and pfet_g5v0d10v5 2 x 0.5 um | six levels of transmission gates and six inverters, level k switched by trim k | t0 to t63, trim0 to trim5, out, vdd, vss |
+| bias_n | nfet_g5v0d10v5, units of 10 x 20 um | SBAABS with a dummy at each end, diode on A | g, sa, sb, ss, db, ds, vss |
+| bias_p | pfet_g5v0d10v5, units of 10 x 20 um | BAAB with a dummy at each end, diode on A | g, sa, sb, db, vdd |
+| cs_n | nfet_g5v0d10v5, units of 10 x 5 um | AA with a dummy at each end | g, sa, da, vss |
+| startup_p | pfet_g5v0d10v5, units of 0.7 x 20 um | ABCEECBA with a dummy at each end, four groups joined in series outside | g, sa, sb, sc, se, da, db, dc, de, vdd |
+| pull_n | nfet_g5v0d10v5, units of 4 x 1 um | A with a dummy at each end | g, sa, da, vss |
+| mim_comp | cap_mim_m3_1, 10 x 10 um | four units | pa, na, vss |
 
-diffpair_cc is the amplifier input pair of bgr300 (800 um2 of gate a side), mirror_row its cascoded core mirror (1,800 um2 for each branch and 450 um2 for the output) and mirror_row_n the amplifier's first-stage load. diffpair_cc_n shows the pair generator on the other device.
+diffpair_cc is the amplifier input pair of bgr300 (800 um2 of gate a side), mirror_row its cascoded core mirror (1,200 um2 for each core branch, 300 um2 for the output, and outputs for the amplifier's tail and the bias) and mirror_row_n the amplifier's first-stage load. diffpair_cc_n shows the pair generator on the other device.
 
 The PNP unit is drawn from Magic's layers to the kit's W3p40L3p40 geometry, and the kit's fixed cell is never read. Neighbouring units share one collector tap stripe, and the outer stripes form the P+ ring. Each group's emitters run on metal2 tracks to a metal3 bus above the ring, one bus a group.
 
@@ -41,6 +47,18 @@ The trim tree selects tap t of the code on trim5 to trim0 onto out. Level 0 sits
 Every resistor is a whole number of one 1.8 kOhm unit, chosen in doc/resistors.rst. A resistor cell is one row of units joined in series at alternate heads, and a joint that is a pin rises on metal2 past the ring. A MIM cell puts its units in parallel under one metal4 top plate over one metal3 bottom plate.
 
 A MOS unit has its channel along x, with its gate contact below the diffusion and its source and drain contacts rising on metal1 to a channel of metal2 tracks above. Each net runs on its tracks to a metal3 trunk beyond the right side of the ring, which carries the pin. Dummies tie every terminal to rail tracks that drop onto the ring. A well tap stripe runs between every two rows, so no diffusion lies more than 15 um from a tap.
+
+## bgr300
+
+bgr/bgr300.spice is the schematic of the reference, built only from the subcircuits of the cells above. Its ports are vdd, vss, vref and trim5 to trim0.
+
+- The core is pnp8_cc with r1 across each branch and r2 in series with Q2.
+- mirror_row feeds both core branches, the output string, the amplifier's tail and the bias diode of bias_n, and its cascode gate sits on that diode.
+- The amplifier is diffpair_cc with the load mirror_row_n, then cs_n against bias_p, Miller-compensated by mim_comp.
+- The start-up is startup_p against group S of bias_n, and pull_n pulls the mirror gate down until the core runs.
+- The output string string_low and string_trim carries a quarter of a core branch, and trim_tree puts the selected tap on vref.
+
+benches/dc.sp and benches/tc.sp are the dc and tc benches of the specification. The start-up, trim, trimdnl and loop benches are not built yet, and signoff/pending lists what each row reads on the schematic.
 
 ## Dicts
 
