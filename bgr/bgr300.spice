@@ -3,8 +3,8 @@
 
 * CORE
 XQ a qb vss pnp8_cc
-XR1A a vss vss r1
-XR1B b vss vss r1
+XR1A vss a sense_a vss r1
+XR1B vss b spare_b vss r1
 XR2 b qb vss r2
 
 * MIRROR
@@ -19,15 +19,20 @@ XS x vss gate vss cs_n
 XCC gate x vss mim_comp
 
 * BIAS
-XBN nb vss vss vss pb sense vss bias_n
+XBN nb vss vss pb vss bias_n
 XBP pb vdd vdd gate vdd bias_p
 
 * START-UP
-* A stack of four weak pfets charges sense until the bias diode's copy of the core current, group
-* S of bias_n, outweighs it; while sense is high, pull_n pulls the mirror gate down. The stack's
-* gates sit on the bias diode, so it conducts hardest while the core carries no current.
-XSP nb vdd stack1 stack2 stack3 stack1 stack2 stack3 sense vdd startup_p
-XSD sense vss gate vss pull_n
+* The comparator weighs joint 95 of R1a, counted from vss, against tap t0 of the output string,
+* which carries a quarter of a branch through 301 units. Both scale with the branch current and
+* the unit, so the comparator says start while Q1 carries under about a quarter of its branch,
+* which puts the release near 0.5 uA of Q1 current at -40 C, and at zero current, where its
+* 3 : 2 pair leans to start. A stack of eight weak pfets feeds its tail, and while start is high,
+* pull_n pulls the mirror gate down.
+XSP vss vdd stack1 stack2 stack3 stack4 stack5 stack6 stack7 stack1 stack2 stack3 stack4 stack5 stack6 stack7 ctail vdd startup_p
+XCP cmp_a start sense_a t0 ctail vdd comp_p
+XCN cmp_a vss vss start vss comp_n
+XSD start vss gate vss pull_n
 
 * OUTPUT STRING AND TRIM
 XLOW vss t0 vss string_low

@@ -89,7 +89,7 @@ Cases of the second review
      - State today
    * - 1. The start-up branch can let go while the core is still in its dead zone.
      - A running branch at -40 C carries 0.8 V / 620 kOhm + 41.8 mV / 60 kOhm = 1.29 + 0.70 = 2.0 uA, where 41.8 mV is VT ln 8 at -40 C. Half of that is 1.0 uA, the very current below which the architecture, Reference core, says the branch tops differ by less than 1 mV. The amplifier offset sigma is 0.64 mV, the 0.45 mV of the pair and of the load in quadrature, and a 0.2 % mirror error is 1.2 mV at the 0.62 V that 1.0 uA makes across R1. A sample 2 mV in the wrong sense is therefore ordinary, and it would rest near 150 mV. By the diode equation Q1 carries under 0.1 nA at that point, so a replica of its emitter current cannot mark it either. The case holds.
-     - Still open and listed on tamematch:bgr300:schematic and bgr300:spec:tc_box*. The first bgr300 schematic senses the bias diode's copy of the core current against a stack of weak pfets whose current moves with the supply, so it lets go at 26 to 87 % of the running current. The tc bench at ss_27 and 3.0 V shows the case: the dc sweep rests on a partial-current state with about 100 mV at code 32 from -40 to 20 C. The rule stays as written, release on Q1's emitter current at half its running value at every corner, where by the diode equation the branch tops are about 18 mV apart.
+     - Fixed in the bgr300 schematic, to be confirmed by the startup bench on its mismatch samples. A comparator weighs joint 95 of R1a, counted from vss, against tap t0 of the output string. Both voltages scale with the branch current and the unit, so it says start while Q1 carries under about a quarter of its branch and lets go near 0.5 uA of Q1 current at -40 C, 71 % of its running value there, where the branch tops are tens of mV apart. Its 3 : 2 input pair leans to start at zero current. An earlier start-up that sensed the bias diode's copy of the core current against a weak pfet stack let go at 26 to 87 % of the running current, and the tc bench at ss_27 and 3.0 V rested on a partial-current state with about 100 mV at code 32 from -40 to 20 C. With the comparator that run gives 35.3 ppm/C.
    * - 2. No start-up run combines mismatch with a slow supply ramp.
      - The locked rows startup_settle_mismatch and startup_not_stuck_mismatch run only the 1 us ramp at 3.0 V. A 5 pF capacitor on the mirror gate carries C dV/dt = 5 pF x 3 V / 1 us = 15 uA on that ramp, more than seven times a branch's running current, and 15 nA on the 1 ms ramp. The fast ramp can thus kick a sample out of the dead zone that the slow ramp would leave in it. The plan gives no value for the compensation capacitor yet, so the 5 pF is the case's own figure, but the argument holds for any capacitor of that order. The case holds.
      - Not built yet. The rule stands on bgr300:spec:startup_settle*. Own rows on startup.settle_us and startup.final_mv run the 1 ms ramp at 3.0 V on the same 20 samples at tt_m40 and ss_m40. At the plan's 28 s for a 1 ms transient these 40 runs add about 19 CPU minutes, which brings the simulation estimate of the architecture, CI, to about 79 CPU minutes, or 40 minutes on 2 cores before building, DRC, LVS and extraction. Not simulated.

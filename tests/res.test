@@ -3,8 +3,9 @@ set refused_res {
     res_width.dict    {*key unit: w 1.0 is not a width of res_high_po; accepted values are 0.35, 0.69, 1.41, 2.85, 5.73}
     res_short.dict    {*key unit: l 0.45 is under the minimum for res_high_po; accepted values are 0.5 um or more}
     res_units.dict    {*key units: '1001' is not accepted; accepted values are whole numbers 1 to 1000}
-    res_taps.dict     {*key taps: 'some' is not accepted; accepted values are all, none}
+    res_taps.dict     {*key taps: 'some' is not accepted; accepted values are all, none or a list of joints 1 to 3}
     res_garbled.dict  {*not a dict of key and value pairs*}
+    res_tap_end.dict  {*key taps: '2 4' is not accepted; accepted values are all, none or a list of joints 1 to 3}
     res_pattern.dict  {*key pattern: not accepted in a cell of kind res*}
     res_ring_n.dict   {*key ring: 'n' is not accepted for res_high_po*accepted value is p}
     cap_small.dict    {*key unit: w 1.995 is under the minimum for cap_mim_m3_1; accepted values are 2.0 um or more}
@@ -40,3 +41,8 @@ set refused_tree {
 foreach {file message} $refused_tree {
     test res.refused.$file [list tamematch::read_dict [case dict/$file]] $message error
 }
+
+# A tap list brings out only its joints
+test res.taps.listed {
+    tamematch::spice_text {name r device res_high_po unit {w 0.69 l 2.7} units 3 taps {2} dummies 0 ring p} x
+} {*.subckt r a b t2 vss*XR1 a j1 vss*XR2 j1 t2 vss*XR3 t2 b vss*} glob

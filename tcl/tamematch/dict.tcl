@@ -157,8 +157,13 @@ proc tamematch::check_dict {d {where dict}} {
         if {![string is integer -strict $units] || $units < 1 || $units > 1000} {
             fail $where units "'$units' is not accepted; accepted values are whole numbers 1 to 1000"
         }
-        if {[dict get $d taps] ni {all none}} {
-            fail $where taps "'[dict get $d taps]' is not accepted; accepted values are all, none"
+        set taps [dict get $d taps]
+        if {$taps ni {all none}} {
+            foreach joint $taps {
+                if {![string is integer -strict $joint] || $joint < 1 || $joint >= $units} {
+                    fail $where taps "'$taps' is not accepted; accepted values are all, none or a list of joints 1 to [expr {$units - 1}]"
+                }
+            }
         }
         return $kind
     }

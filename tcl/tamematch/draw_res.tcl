@@ -60,7 +60,6 @@ proc tamematch::draw_res_string {d} {
     # JOINTS
     # Unit i of the string joins unit i+1 at the top after an odd unit and at the bottom after an
     # even one. A joint with a pin rises on metal2 past the ring.
-    set taps [expr {[dict get $d taps] eq "all"}]
     set pins [ports $d]
     set below [expr {-$ring - $reach}]
     set above [expr {$inner_top + $ring + $reach}]
@@ -71,13 +70,8 @@ proc tamematch::draw_res_string {d} {
         set last [expr {$x0 + ($dummies + min($joint, $count - 1)) * $pitch}]
         rect metal1 [expr {$first + 0.05}] [expr {$y + 0.025}] [expr {$last + $w - 0.05}] [expr {$y + $head - 0.025}]
 
-        if {$taps} {
-            set net t$joint
-        } elseif {$joint == 0} {
-            set net a
-        } elseif {$joint == $count} {
-            set net b
-        } else {
+        set net [res_net $d $joint]
+        if {$net ni $pins} {
             continue
         }
         set xc [expr {($first + $last + $w) / 2.0}]

@@ -28,7 +28,7 @@ proc tamematch::ports {d} {
             if {[dict get $d taps] eq "all"} {
                 set ports [lmap i [range 0 $count] {string cat t $i}]
             } else {
-                set ports {a b}
+                set ports [list a b {*}[lmap j [lsearch -all -inline -not [dict get $d taps] none] {string cat t $j}]]
             }
         }
         cap {
@@ -171,21 +171,13 @@ proc tamematch::res_instances {d} {
     set model sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
     set l [dict get $d unit l]
     set count [dict get $d units]
-    set taps [expr {[dict get $d taps] eq "all"}]
     set lines {}
     set dummy 0
     for {set i 0} {$i < [dict get $d dummies]} {incr i} {
         lappend lines "XRD[incr dummy] vss vss vss $model l=$l"
     }
     for {set i 1} {$i <= $count} {incr i} {
-        if {$taps} {
-            set low t[expr {$i - 1}]
-            set high t$i
-        } else {
-            set low [expr {$i == 1 ? "a" : "j[expr {$i - 1}]"}]
-            set high [expr {$i == $count ? "b" : "j$i"}]
-        }
-        lappend lines "XR$i $low $high vss $model l=$l"
+        lappend lines "XR$i [res_net $d [expr {$i - 1}]] [res_net $d $i] vss $model l=$l"
     }
     for {set i 0} {$i < [dict get $d dummies]} {incr i} {
         lappend lines "XRD[incr dummy] vss vss vss $model l=$l"
@@ -221,4 +213,20 @@ proc tamematch::tree_instances {d} {
         }
     }
     return $lines
+}
+
+# Net of joint j of a resistor string: every joint a pin t<j> with taps all, else the ends a and b,
+# the listed joints t<j> and the others j<j>
+proc tamematch::res_net {d joint} {
+    set taps [dict get $d taps]
+    if {$taps eq "all" || $joint in $taps} {
+        return t$joint
+    }
+    if {$joint == 0} {
+        return a
+    }
+    if {$joint == [dict get $d units]} {
+        return b
+    }
+    return j$joint
 }
