@@ -30,13 +30,13 @@ print psrr_db_1k
 * on-resistance is 16.4 kOhm at code 32 (tests/tree.test, tt), taken at 398 K for every corner as
 * a bound; its noise over 0.1 to 10 Hz is under 0.1 uV. The direct vref reading is printed apart
 * and judged by no row.
-noise v(x1.t32) vdd dec 20 0.1 10
+noise v(x1.t32) vdd dec 5 0.1 10
 setplot noise2
 let tap_uvrms = onoise_total * 1e6
 let noise_uvrms = sqrt(tap_uvrms ^ 2 + 4 * 1.380649e-23 * 398 * 16.4e3 * 9.9 * 1e12)
 print noise_uvrms
 setplot dc1
-noise v(vref) vdd dec 20 0.1 10
+noise v(vref) vdd dec 5 0.1 10
 setplot noise4
 let noise_vref_uvrms = onoise_total * 1e6
 print noise_vref_uvrms

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM unit, the trim tree and the invariant checker are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
+This is the project's table of the design review's findings and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker and the bgr300 schematic with five of its benches are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Most findings are therefore covered by a part still to come, named in the order of the architecture, Releases. The second review's cases concern parts not built yet. We checked their arithmetic by hand against the plan, nothing has been simulated for them, and each rule stands in the pending row of its part in signoff/pending.
 
 Findings of the design review
 -----------------------------
@@ -21,7 +21,7 @@ Findings of the design review
      - The output of a single PMOS-input stage stays below its tail node, one VBE plus the input VSG, while the mirror gate must sit at vdd minus the mirror VSG. On the ideal core at tt, vref came to 425 to 759 mV instead of 300 mV.
      - high
      - A two-stage amplifier. A PMOS pair with an NMOS mirror load is followed by an NMOS common source with a PMOS load, which drives the mirror gate. The loop is Miller-compensated with MIM capacitors (the architecture, Reference core).
-     - To come with the bgr300 schematic and its benches. They bring a check of the amplifier output against the mirror gate at 3.0 V ss -40 C and 3.6 V ff 125 C, and the line_regulation and loop rows at every corner.
+     - The bgr300 schematic has the two-stage amplifier, and the dc bench meets line_regulation on the schematic at every corner, worst 0.096 mV. The loop bench and the check of the amplifier output against the mirror gate at 3.0 V ss -40 C and 3.6 V ff 125 C are not built yet.
    * - 2
      - The PNP ratio fault could fail no accuracy row.
      - With 6 units in Q2 the untrimmed output falls by about 20 mV and the box TC rises to about 209 ppm/C. The trim's upward range absorbs the shift, so both trimmed-error rows pass and the sigma row does not move.
@@ -33,13 +33,13 @@ Findings of the design review
      - With equal branch currents the branch tops stay within 1 mV of each other below about 0.7 uA at 27 C and 1.0 uA at -40 C, which is less than the amplifier offset. With an offset of the wrong sign the core stayed at zero or at a partial current, and a start-up released on a node voltage cannot both hold at -40 C and let go at 125 C.
      - high
      - The start-up branch senses a replica of Q1's emitter current and holds until each branch carries half its running current at -40 C. Two locked start-up rows run 20 mismatch samples at each of tt_m40 and ss_m40. The fault no_startup leaves the branch out, and the own rows dc.vref_mv and dc.core_ua make a DC solve on a false state fail. Case 1 of the second review below moves the release point.
-     - To come with the bgr300 schematic and its benches, through the startup bench on the mismatch samples and the dc bench's own rows. The no_startup fault comes with the bgr300 schematic.
+     - The startup bench runs the 20 mismatch samples at tt_m40 and ss_m40 and misses them on the 1 us ramp (doc/bgr300.rst). The dc bench prints dc.vref_mv and dc.core_ua, but they are not yet own rows: without a layout they fail as 'no layout', and the locked pending list has no row they could stand under. The no_startup fault waits until startup_not_stuck passes.
    * - 4
      - The settle figure measured nothing or went negative.
      - On the 1 ms ramp vref enters its band before the ramp ends, so a time counted from the ramp end came out at -537 us. A monotonic rise never leaves the band, so the measure failed and voided the run.
      - high
      - Settle is the last time after the ramp end at which vref lies outside the 1 % band, minus the ramp end, and 0 when it never does. The final value is read 1 ms after the ramp end and compared with dc.vref_mv.
-     - To come with the bgr300 schematic and its benches. They bring tcltest cases of the settle post script on a settled start, an overshoot, a slow monotonic rise and a start that never happens, and the startup bench at every corner.
+     - tcl/bench/settle.tcl measures settle as defined, and tests/settle.test holds it to hand figures on a settled start, an overshoot, a slow monotonic rise, a start that never happens and bad input. The startup bench runs at every corner: the 1 ms ramp settles in at most 5 us, and the 1 us ramp is missed (doc/bgr300.rst).
    * - 5
      - The output impedance was stated 3 to 6 times too low.
      - The port table gave about 100 kOhm, but the string below the tap plus the tree measure 635 kOhm at tt 27 C. Settling to 1 % in 50 us then allows at most 17 pF on vref in all, not 108 pF.
@@ -69,13 +69,13 @@ Findings of the design review
      - On a stand-in core the planned rows needed about 93 CPU minutes, or 47 minutes on 2 cores, for simulation alone.
      - high
      - The dc analyses share one run. The trim bench solves only the points its procedure uses and takes both supplies in one run, and the 64-code sweep moves to the trimdnl bench. Start-up mismatch uses 20 samples at each cold corner. About 30 minutes on 2 cores remain for simulation, and past 50 minutes a bench's short form is shortened, never a row, a corner or a sample count.
-     - Today CI's own time limit on ``make test``, whose sign-off holds pnp8_cc and ring_p and no bench. Each bench's measured ``minutes`` figure comes with the bgr300 schematic and its benches, and every part's closing note gives the measured time of ``signoff run``.
+     - Measured: the whole ``signoff run`` with the dc, tc, startup, trim and trimdnl benches took 14.5 minutes on 8 cores and 103 CPU minutes, most of them in the start-up transients of the 1 us ramp, which relax without end. On 2 cores that is about 52 minutes, so the start-up bench's short form must shrink once its ramp settles.
    * - 10
      - A single amplifier stage has too little gain for line regulation.
      - The mirror gate moves 0.6 V over the supply range, and the input error reaches vref with a gain of 3. A single 5 V stage with a gain near 340 moves vref by 5.4 mV against the 1 mV limit, and about 2.7 mV of that carries into the trimmed error at 3.0 and 3.6 V.
      - high
      - The two-stage amplifier of finding 1, with at least 80 dB of DC gain at every corner, held by the own row loop.gain_db.
-     - The line_regulation row at every corner and the loop bench, to come with the bgr300 schematic and its benches.
+     - The line_regulation row is met on the schematic at every corner. The loop bench with loop.gain_db is not built yet.
 
 Cases of the second review
 --------------------------

@@ -15,7 +15,7 @@ proc bench_on_standin {bench standin names} {
     puts -nonewline $handle $deck
     close $handle
     set output [file join $folder $bench.$standin.out]
-    if {[catch {exec ngspice -b $path > $output 2>@1} message]} {
+    if {[catch {exec ngspice -b $path > $output 2> $output.err} message]} {
         error "ngspice on $path failed: $message"
     }
     return [trim::read_values $output $names]

@@ -1,4 +1,5 @@
 source tcl/trim/figures.tcl
+source tcl/trim/pick.tcl
 
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
@@ -40,7 +41,7 @@ proc spice_run {name corner {more {}}} {
     puts -nonewline $handle $deck
     close $handle
     set output [file join $folder $name.$corner.out]
-    if {[catch {exec ngspice -b $path > $output 2>@1} message]} {
+    if {[catch {exec ngspice -b $path > $output 2> $output.err} message]} {
         error "ngspice on $path failed: $message"
     }
     return $output

@@ -41,3 +41,30 @@ test trim.read.values {trim::read_values [case spice/values.txt] {lsb v(out)}} {
 test trim.read.missing {trim::read_values [case spice/values.txt] {v(t64)}} {*no value for v(t64)} error
 test trim.read.garbled {trim::read_values [case spice/values.txt] {bad}} {*bad = 'nan' is not a number} error
 test trim.read.no_file {trim::read_values [case spice/none.txt] {lsb}} {*cannot read the simulator output} error
+
+# TRIM ROUTINE
+# Outputs of the ideal line at code 32 and with each bit of code 32 flipped
+proc flips_of {volts} {
+    lmap bit {0 1 2 3 4 5} {lindex $volts [expr {32 ^ (1 << $bit)}]}
+}
+set ideal [line]
+set v32 [lindex $ideal 32]
+test trim.pick.exact {trim::pick $v32 [flips_of $ideal] [lindex $ideal 45]} 45
+test trim.pick.low_end {trim::pick $v32 [flips_of $ideal] 0.1} 0
+test trim.pick.high_end {trim::pick $v32 [flips_of $ideal] 0.5} 63
+test trim.pick.half_below {trim::pick $v32 [flips_of $ideal] [expr {[lindex $ideal 20] + 0.0004}]} 20
+test trim.pick.half_above {trim::pick $v32 [flips_of $ideal] [expr {[lindex $ideal 20] + 0.0005}]} 21
+test trim.pick.garbled {trim::pick $v32 {a b c d e f} 0.3} {*'a' is not a number} error
+test trim.pick.short_list {trim::pick $v32 {1 2 3} 0.3} {*3 values, not 6} error
+
+# Weights from codes 0, 63, 32 and the flips, as the trim bench measures them
+test trim.shift.ideal {expr {[lindex [trim::shift_error [lindex $ideal 0] [lindex $ideal 63] $v32 [flips_of $ideal]] 0] < 1e-9}} 1
+test trim.shift.bit3_past {
+    set moved [line {40 0.51}]
+    rounded [trim::shift_error [lindex $moved 0] [lindex $moved 63] [lindex $moved 32] [flips_of $moved]]
+} {0.510 3.000}
+test trim.shift.zero_span {trim::shift_error 0.3 0.3 0.3 {0.3 0.3 0.3 0.3 0.3 0.3}} {*code 63 is not above code 0} error
+
+test trim.larger.low_first {trim::larger_error -0.8 0.5} -0.8
+test trim.larger.high_first {trim::larger_error 0.5 -0.8} -0.8
+test trim.larger.garbled {trim::larger_error x 0.5} {*'x' is not a number} error

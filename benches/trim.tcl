@@ -1,0 +1,38 @@
+# The trim procedure inside one sample: a first run gives the untrimmed output and each bit's own
+# shift, the routine picks the code, and a second run reads the trimmed output and repeats the
+# untrimmed point, which must agree to 1 uV so the sample's mismatch was the same in both.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {figures pick run} {
+    source [file join $root tcl trim $part.tcl]
+}
+set folder $env(SIGNOFF_DIR)
+
+if {[catch {
+    # FIRST RUN
+    set points [list {u32 3.3 32} {u32_3v0 3.0 32} {u32_3v6 3.6 32} {c0 3.3 0} {c63 3.3 63}]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend points [list flip$bit 3.3 [expr {32 ^ (1 << $bit)}]]
+    }
+    set first [trim::solve $folder first $points]
+    lassign $first v32 v32_3v0 v32_3v6 v0 v63
+    set flips [lrange $first 5 end]
+
+    # PICK AND SECOND RUN
+    set code [trim::pick $v32 $flips 300.0]
+    lassign [trim::solve $folder second [list [list t3v0 3.0 $code] [list t3v6 3.6 $code] {u32 3.3 32}]] t3v0 t3v6 repeat
+    if {abs($repeat - $v32) > 0.001} {
+        error "the second run's untrimmed output $repeat mV differs from the first run's $v32 mV by more than 1 uV"
+    }
+    lassign [trim::shift_error $v0 $v63 $v32 $flips] weight
+} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+puts "untrimmed_mv = [format %.4f $v32]"
+puts "untrimmed_3v0_mv = [format %.4f $v32_3v0]"
+puts "untrimmed_3v6_mv = [format %.4f $v32_3v6]"
+puts "code = $code"
+puts "error_mv = [format %.4f [trim::larger_error [expr {$t3v0 - 300.0}] [expr {$t3v6 - 300.0}]]]"
+puts "weight_err_lsb = [format %.4f $weight]"

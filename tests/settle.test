@@ -1,0 +1,35 @@
+# SETTLE TIME
+source tcl/bench/settle.tcl
+
+# Waveforms written by hand: a ramp ends at 1 us, the final value is the last point
+proc wave {points} {
+    return $points
+}
+test settle.seconds {list [settle::seconds 1u] [settle::seconds 1m]} {1e-6 0.001}
+test settle.seconds.garbled {settle::seconds 1x} {*not a time*} error
+
+# Settled before the ramp ends: 0
+test settle.settled {settle::figures {0 0 0.5e-6 0.2 1e-6 0.3 2e-6 0.3 1e-3 0.3} 1e-6} {0.0 0.3}
+
+# Overshoot: outside the 1 % band last at 20 us after a ramp ending at 1 us
+test settle.overshoot {
+    lassign [settle::figures {0 0 1e-6 0.3 10e-6 0.4 20e-6 0.304 30e-6 0.301 1e-3 0.3} 1e-6] settle final
+    format %.1f [expr {$settle * 1e6}]
+} 19.0
+
+# Just inside and just past the band
+test settle.band_inside {lindex [settle::figures {0 0 1e-6 0.3 10e-6 0.30299 1e-3 0.3} 1e-6] 0} 0.0
+test settle.band_outside {format %.1f [expr {[lindex [settle::figures {0 0 1e-6 0.3 10e-6 0.30301 1e-3 0.3} 1e-6] 0] * 1e6}]} 9.0
+
+# A slow monotonic rise that enters the band before a 1 ms ramp ends: 0
+test settle.slow_rise {lindex [settle::figures {0 0 0.5e-3 0.2 0.9e-3 0.299 1e-3 0.3 2e-3 0.3} 1e-3] 0} 0.0
+
+# A start that never happens: final 0, and settle 0, which the final-value row catches
+test settle.never {settle::figures {0 0 1e-6 0.0 1e-3 0.0} 1e-6} {0.0 0.0}
+
+# Bad input
+test settle.ends_early {settle::figures {0 0 0.5e-6 0.1} 1e-6} {*ends before the ramp does} error
+test settle.time_back {settle::figures {0 0 2e-6 0.3 1e-6 0.3 1e-3 0.3} 1e-6} {*time does not rise*} error
+test settle.missing {settle::read_wave [case spice/none.txt]} {*cannot read the waveform} error
+test settle.garbled {settle::read_wave [case spice/values.txt]} {*garbled line*} error
+test settle.read {settle::read_wave [case spice/wave.txt]} {0.0 0.0 1e-06 0.3 0.001 0.3}

@@ -58,7 +58,17 @@ bgr/bgr300.spice is the schematic of the reference, built only from the subcircu
 - The start-up is startup_p against group S of bias_n, and pull_n pulls the mirror gate down until the core runs.
 - The output string string_low and string_trim carries a quarter of a core branch, and trim_tree puts the selected tap on vref.
 
-benches/dc.sp and benches/tc.sp are the dc and tc benches of the specification. The start-up, trim, trimdnl and loop benches are not built yet, and signoff/pending lists what each row reads on the schematic.
+The start-up compares a tap of R1a with the bottom tap of the output string, so it holds until Q1 carries about a quarter of its branch. doc/bgr300.rst gives the circuit, its figures on the schematic and what is open.
+
+| Bench | Kind | Figures |
+|---|---|---|
+| dc | benches/dc.sp | vref_mv, idd_ua, core_ua, line_mv, psrr_db_1k, noise_uvrms (tap t32 with the tree's thermal noise), noise_vref_uvrms (judged by no row) |
+| tc | benches/tc.sp | box_ppm over -40 to 125 C at code 32 |
+| startup | benches/startup.sp with benches/startup_post.tcl | settle_us, final_mv |
+| trim | benches/trim.tcl, two ngspice runs around the routine of tcl/trim/pick.tcl | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb |
+| trimdnl | benches/trimdnl.tcl | min_lsb, max_lsb |
+
+The loop bench is not built yet. signoff/pending lists what each row reads on the schematic.
 
 ## Dicts
 
@@ -88,11 +98,14 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 | tcl/tamematch/ | dict check, placement, SPICE writer, netlist reader, Magic drawing of each kind of cell |
 | tcl/build.tcl | the Magic batch script that builds one cell |
 | tcl/check/ | the invariant checker |
-| tcl/trim/ | trim figures from the output at each code: LSB from the 64-code span, line error, bit weights, DNL |
+| tcl/trim/ | trim figures (LSB from the 64-code span, line error, bit weights, DNL), the trim routine and the ngspice runner of the trim benches |
+| tcl/bench/ | the settle time and final value of the start-up bench |
+| bgr/ | the bgr300 schematic |
+| benches/ | ngspice decks and the Tcl command benches |
 | cells/ | one dict for each generated cell |
 | signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
 | tests/ | our own tests (`tclsh tests/run.tcl`), inputs we write in tests/cases/ |
-| doc/ | design_review.rst, resistors.rst |
+| doc/ | design_review.rst, resistors.rst, bgr300.rst |
 | build/ | everything generated, ignored by git |
 
 ## Invariant checker
