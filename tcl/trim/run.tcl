@@ -21,18 +21,21 @@ proc trim::solve {folder tag points} {
         }
         lappend lines op "let $name = v(vref) * 1000" "print $name"
     }
-    lappend lines .endc .end
+    return [run_deck $folder $tag $lines [lmap point $points {lindex $point 0}]]
+}
 
+# ngspice's notes go to stderr, apart, so they cannot split a printed value
+proc trim::run_deck {folder tag lines names} {
+    lappend lines .endc .end
     set deck [file join $folder $tag.sp]
     set handle [open $deck w]
     puts $handle [join $lines \n]
     close $handle
-    # ngspice's notes go to stderr, apart, so they cannot split a printed value
     set output [file join $folder $tag.out]
     if {[catch {exec ngspice -b $deck > $output 2> [file join $folder $tag.err]} message]} {
         error "ngspice on $deck failed: $message"
     }
-    return [read_values $output [lmap point $points {lindex $point 0}]]
+    return [read_values $output $names]
 }
 
 # Output at every code at one supply by a dc sweep of one source, whose value sets the six trim
@@ -51,23 +54,9 @@ proc trim::sweep_codes {folder tag vdd} {
         lappend lines "let c$code = v(vref)\[$code\] * 1000"
         lappend lines "print c$code"
     }
-    lappend lines .endc .end
-
-    set deck [file join $folder $tag.sp]
-    set handle [open $deck w]
-    puts $handle [join $lines \n]
-    close $handle
-    set output [file join $folder $tag.out]
-    if {[catch {exec ngspice -b $deck > $output 2> [file join $folder $tag.err]} message]} {
-        error "ngspice on $deck failed: $message"
+    set names {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend names c$code
     }
-    return [read_values $output [lmap code [range 0 63] {string cat c $code}]]
-}
-
-proc trim::range {from to} {
-    set values {}
-    for {set i $from} {$i <= $to} {incr i} {
-        lappend values $i
-    }
-    return $values
+    return [run_deck $folder $tag $lines $names]
 }
