@@ -68,3 +68,7 @@ test check.input.mag_garbled {check::judge x [case check/garbled.mag] $plain_ext
 test check.input.mag_no_end {check::judge x [case check/no_end.mag] $plain_ext} {*no << end >> line} error
 test check.input.ext_garbled {check::judge x $plain_mag [case check/garbled_line.ext]} {*line 4: garbled line*} error
 test check.input.ext_device {check::judge x $plain_mag [case check/garbled_device.ext]} {*garbled device*} error
+
+# Device tiles with no extracted device fail, for a matched array and for a ring-only cell alike
+test check.input.body_matched {lindex [check::judge x [case check/body_only.mag] $plain_ext] 0} {*FAIL x devices: the layout holds device tiles but the extraction found no device*} glob
+test check.input.body_ring_only {lindex [check::judge x [case check/body_only.mag] $plain_ext 0] 0} {*FAIL x devices: the layout holds device tiles but the extraction found no device*} glob

@@ -638,6 +638,11 @@ proc check::judge {cell mag_path ext_path {matched 1}} {
         }
     }
 
+    if {[llength $devices] == 0 && $has_body} {
+        lappend lines "FAIL $cell devices: the layout holds device tiles but the extraction found no device"
+        return [list $lines [incr misses]]
+    }
+
     if {!$matched} {
         lappend lines "n/a $cell centroid: not a matched array"
         lappend lines "n/a $cell dummies: not a matched array"
@@ -645,13 +650,8 @@ proc check::judge {cell mag_path ext_path {matched 1}} {
     }
 
     if {[llength $devices] == 0} {
-        if {$has_body} {
-            lappend lines "FAIL $cell devices: the layout holds device tiles but the extraction found no device"
-            incr misses
-        } else {
-            lappend lines "n/a $cell centroid: the cell holds no device"
-            lappend lines "n/a $cell dummies: the cell holds no device"
-        }
+        lappend lines "n/a $cell centroid: the cell holds no device"
+        lappend lines "n/a $cell dummies: the cell holds no device"
         return [list $lines $misses]
     }
 
