@@ -14,11 +14,13 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
-.PHONY: all cells test extracted unit signoff check sigma mc sweeps lock clean
+.PHONY: all cells layout test extracted unit signoff check sigma mc sweeps lock clean
 
-all: cells
+all: layout
 
 cells: $(MAGS)
+
+layout: build/mag/bgr300.mag
 
 build/mag/%.mag: cells/%.dict $(GENERATOR)
 	@mkdir -p build/log
@@ -26,15 +28,21 @@ build/mag/%.mag: cells/%.dict $(GENERATOR)
 		|| { tail -n 5 build/log/$*.build.txt; exit 1; }
 	@grep -q "tamematch: built $*" build/log/$*.build.txt
 
+# BGR300
+build/mag/bgr300.mag: $(MAGS) bgr/layout.tcl bgr/floorplan.txt bgr/bgr300.spice
+	@mkdir -p build/log
+	$(MAGIC) bgr/layout.tcl > build/log/bgr300.layout.txt 2>&1 || { grep 'bgr300 layout' build/log/bgr300.layout.txt; exit 1; }
+	@grep 'bgr300 layout: .* legs' build/log/bgr300.layout.txt
+
 # TESTS
 # signoff runs first, so the test count is the last line that make prints
-extracted: cells
+extracted: layout
 	signoff extract signoff/bgr300.toml
 
 unit: extracted
 	$(TCLSH) tests/run.tcl
 
-signoff: cells
+signoff: layout
 	signoff run signoff/bgr300.toml
 
 # Invariants that signoff does not check: centroid, dummies on every edge, closed and tied rings
