@@ -63,3 +63,54 @@ proc code_sweep {vdd} {
     lappend lines "alter iprobe dc = 100n" op "let tree_ohm = (v(out) - v(t32)) / 100n" "print tree_ohm"
     return [join $lines \n]
 }
+
+# Runs bgr/layout.tcl into a fresh folder that links the built cell views, less the files named
+# in leave. A floorplan text is written into the folder, and an empty one leaves the script its
+# own table. Returns the exit code, the script's stderr lines and the bgr300 views written.
+proc layout_into {out {plan {}} {leave {}}} {
+    global env root
+    file delete -force $out
+    foreach kind {mag spice} {
+        file mkdir [file join $out $kind]
+        foreach path [glob [file join $root build $kind *.$kind]] {
+            set name [file tail $path]
+            if {$name ne "bgr300.$kind" && $name ni $leave} {
+                file link -symbolic [file join $out $kind $name] $path
+            }
+        }
+    }
+    set env(BGR300_OUT) [file normalize $out]
+    unset -nocomplain env(BGR300_FLOORPLAN)
+    if {$plan ne ""} {
+        set env(BGR300_FLOORPLAN) [file normalize [file join $out floorplan.txt]]
+        set handle [open $env(BGR300_FLOORPLAN) w]
+        puts -nonewline $handle $plan
+        close $handle
+    }
+
+    # Magic reads commands from stdin once a script stops on an error, so stdin is closed
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set err [file join $out magic.err]
+    if {[catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root bgr layout.tcl] \
+            < /dev/null > [file join $out magic.log] 2> $err} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "magic did not run: $message"
+        }
+        set code [lindex $status 2]
+    } else {
+        set code 0
+    }
+
+    # Magic's own warnings share stderr, so only the script's lines are kept
+    set handle [open $err r]
+    set lines [lsearch -all -inline -glob [split [read $handle] \n] {bgr300 layout: *}]
+    close $handle
+    set written {}
+    foreach view {mag/bgr300.mag gds/bgr300.gds lef/bgr300.lef} {
+        if {[file exists [file join $out $view]]} {
+            lappend written $view
+        }
+    }
+    return [list $code [join $lines \n] $written]
+}

@@ -1,0 +1,97 @@
+# BGR300 LAYOUT IN MAGIC
+# Every run writes into its own folder under build/tests/layout, which links the built cell views,
+# so build/mag is never written.
+
+set scratch [file join build tests layout]
+set here [file normalize $scratch]
+set written {mag/bgr300.mag gds/bgr300.gds lef/bgr300.lef}
+set handle [open bgr/floorplan.txt r]
+set floorplan [read $handle]
+close $handle
+
+# Number of the one line of the real floorplan that reads as these words
+proc floorplan_line {words} {
+    global floorplan
+    set lines [lmap line [split $floorplan \n] {regexp -all -inline {\S+} $line}]
+    set found [lsearch -all -exact $lines $words]
+    if {[llength $found] != 1} {
+        error "floorplan: [llength $found] lines read '$words'"
+    }
+    return [expr {[lindex $found 0] + 1}]
+}
+
+# The real floorplan with that line replaced, or dropped for an empty one. A missing line is an
+# error, so a changed table cannot quietly turn a case back into the real floorplan.
+proc floorplan_edited {old new} {
+    global floorplan
+    set index [expr {[floorplan_line $old] - 1}]
+    set lines [split $floorplan \n]
+    if {$new eq ""} {
+        set lines [lreplace $lines $index $index]
+    } else {
+        lset lines $index $new
+    }
+    return [join $lines \n]
+}
+
+# REAL FLOORPLAN
+# The script's own table into a scratch folder, so the refusals below come from their cases
+test layout.real {layout_into [file join $scratch real]} [list 0 {} $written]
+test layout.real.size {
+    string equal [lef_size [file join $scratch real lef bgr300.lef]] [lef_size build/lef/bgr300.lef]
+} 1
+
+# CELLS TOO CLOSE
+# XQ moves left towards XS, whose right edge is the width of cs_n past its x of 190 um. The script
+# asks for 2 um between neighbours, so one grid step of 5 nm short of that is refused.
+
+# XS still at 190 um
+floorplan_line {cell XS core 190 N}
+set edge [expr {190 + [lindex [lef_size build/lef/cs_n.lef] 0]}]
+set too_close "bgr300 layout: XS and XQ overlap in row core (they need 2 um between them)"
+foreach {name x expected} [list \
+        overlap [expr {$edge - 0.5}] [list 1 $too_close {}] \
+        under_gap [expr {$edge + 1.995}] [list 1 $too_close {}] \
+        at_gap [expr {$edge + 2}] [list 0 {} $written]] {
+    set plan [floorplan_edited {cell XQ core 232.6 N} [format {cell XQ     core        %.3f  N} $x]]
+    test layout.close.$name {layout_into [file join $scratch $name] $plan} $expected
+}
+
+# CELL NOT BUILT
+test layout.unbuilt {layout_into [file join $scratch unbuilt] {} pnp8_cc.mag} \
+    [list 1 "bgr300 layout: cell pnp8_cc of XQ has no built $here/unbuilt/mag/pnp8_cc.mag" {}]
+
+# PINS LEFT OUT
+test layout.port_dropped {
+    layout_into [file join $scratch port_dropped] [floorplan_edited {port trim3 XTREE.trim3} {}]
+} {1 {bgr300 layout: port trim3 of the schematic has no pin in the floorplan} {}}
+test layout.pin_dropped {
+    layout_into [file join $scratch pin_dropped] \
+        [floorplan_edited {net qb left XQ.eb:up:first XR2.b:up} {net qb       left   XQ.eb:up:first}]
+} {1 {bgr300 layout: pin XR2.b of net qb has no route in the floorplan} {}}
+
+# GARBLED LINES
+set row_line [floorplan_line {row tree vss}]
+test layout.garbled.entry {
+    layout_into [file join $scratch entry] [floorplan_edited {row tree vss} {rows tree      vss}]
+} [list 1 "bgr300 layout: $here/entry/floorplan.txt line $row_line: unknown entry rows" {}]
+
+set cell_usage "a cell is 'cell INSTANCE ROW X N|FN'"
+set xq_line [floorplan_line {cell XQ core 232.6 N}]
+test layout.garbled.x_comma {
+    layout_into [file join $scratch x_comma] \
+        [floorplan_edited {cell XQ core 232.6 N} {cell XQ     core        232,6  N}]
+} [list 1 "bgr300 layout: $here/x_comma/floorplan.txt line $xq_line: $cell_usage" {}]
+
+# Tcl reads Inf as a double, and no cell can stand at it
+test layout.garbled.x_infinite {
+    layout_into [file join $scratch x_infinite] \
+        [floorplan_edited {cell XQ core 232.6 N} {cell XQ     core        Inf    N}]
+} [list 1 "bgr300 layout: $here/x_infinite/floorplan.txt line $xq_line: $cell_usage" {}]
+
+# A bus names its side as a net does, and no margin is called centre
+set bus {bus t 1 61 none XTRIM.t@:up XTREE.t@:down}
+test layout.garbled.bus_side {
+    layout_into [file join $scratch bus_side] \
+        [floorplan_edited $bus {bus t 1 61   centre XTRIM.t@:up XTREE.t@:down}]
+} "1 {bgr300 layout: $here/bus_side/floorplan.txt line [floorplan_line $bus]: a bus is *} {}" glob
