@@ -14,7 +14,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
-.PHONY: all cells layout test extracted unit signoff check sigma mc sweeps lock clean
+.PHONY: all cells layout test extracted wiring unit signoff check sigma mc sweeps lock clean
 
 all: layout
 
@@ -38,6 +38,10 @@ build/mag/bgr300.mag: $(MAGS) bgr/layout.tcl bgr/floorplan.txt bgr/bgr300.spice
 # signoff runs first, so the test count is the last line that make prints
 extracted: layout
 	signoff extract signoff/bgr300.toml
+
+# The report is written before vref's settle budget is judged, and a missed budget exits 1
+wiring: extracted
+	$(TCLSH) benches/wiring.tcl build/extracted/bgr300.spice build/wiring/report.txt
 
 unit: extracted
 	$(TCLSH) tests/run.tcl

@@ -1,0 +1,5 @@
+.subckt bgr300 vdd vss vref
+Cw0 gate x 1e-15
+Cw1 a b -1e-15
+Cw2 vref vss 1e-15
+.ends bgr300

@@ -1,0 +1,6 @@
+.subckt bgr300 vdd vss vref
+Cw0 gate x 1e-15
+Cw1 a b 1e-15
+R0 vref vref.1 12.5
+Cw2 vref vss 1e-15
+.ends bgr300

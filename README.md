@@ -14,6 +14,7 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
 | `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt |
+| `make wiring` | extracts the layout with `signoff extract` and writes build/wiring/report.txt, the wiring capacitance of gate, x, vref, a and b with their largest partners, vref against its settle budget and a against b, and exits 1 when vref misses the budget |
 
 `make sigma` runs benches/sigma.tcl, one ngspice run a core at once. For each group it points the group's cells at renamed copies of the kit's device subcircuits, made at run time from the kit's tt_mm section with the mismatch switch fixed on, and runs the operating point with the kit's own switch off. The groups are a table at the top of the bench, one line a group, and a line of `*` takes every cell no other line names. The bench fails unless a pass with every group on copies repeats the kit's own vref on every seed to 1 uV. It also gives the largest residual between the all-on shift from the nominal vref and the sum of the groups' shifts. A residual near the size of a group's shift would mean that a group on copies does not see the draws it sees in the kit's run.
 
@@ -128,12 +129,13 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 | tcl/bench/ | the settle time and final value of the start-up bench, the loop break and the phase margin of the loop bench, the release points of the release bench |
 | tcl/sigma/ | the copies of the kit's devices, the decks and figures of the sigma shares |
 | tcl/mc/ | the Monte Carlo report from signoff's values.csv |
+| tcl/wiring/ | the wiring capacitance report from the extracted netlist |
 | bgr/ | the bgr300 schematic |
 | benches/ | ngspice decks and the Tcl command benches |
 | cells/ | one dict for each generated cell |
 | signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
 | tests/ | our own tests (`tclsh tests/run.tcl`), inputs we write in tests/cases/ |
-| doc/ | design_review.rst, resistors.rst, bgr300.rst |
+| doc/ | design_review.rst, resistors.rst, bgr300.rst, wiring.rst |
 | build/ | everything generated, ignored by git |
 
 ## Invariant checker
