@@ -29,7 +29,7 @@ build/mag/%.mag: cells/%.dict $(GENERATOR)
 	@grep -q "tamematch: built $*" build/log/$*.build.txt
 
 # BGR300
-build/mag/bgr300.mag: $(MAGS) bgr/layout.tcl bgr/floorplan.txt bgr/bgr300.spice
+build/mag/bgr300.mag: $(MAGS) bgr/layout.tcl bgr/assemble.tcl bgr/floorplan.txt bgr/bgr300.spice
 	@mkdir -p build/log
 	$(MAGIC) bgr/layout.tcl > build/log/bgr300.layout.txt 2>&1 || { grep 'bgr300 layout' build/log/bgr300.layout.txt; exit 1; }
 	@grep 'bgr300 layout: .* legs' build/log/bgr300.layout.txt

@@ -48,7 +48,7 @@ test layout.real.size {
 # XS still at 190 um
 floorplan_line {cell XS core 190 N}
 set edge [expr {190 + [lindex [lef_size build/lef/cs_n.lef] 0]}]
-set too_close "bgr300 layout: XS and XQ overlap in row core (they need 2 um between them)"
+set too_close "bgr300 layout: XS and XQ in row core are closer than the 2 um that cells keep between them"
 foreach {name x expected} [list \
         overlap [expr {$edge - 0.5}] [list 1 $too_close {}] \
         under_gap [expr {$edge + 1.995}] [list 1 $too_close {}] \

@@ -38,24 +38,36 @@ proc trim::run_deck {folder tag lines names} {
     return [read_values $output $names]
 }
 
-# Output at every code at one supply by a dc sweep of one source, whose value sets the six trim
-# inputs through behavioural sources in the bench, so each code starts from the one before.
-proc trim::sweep_codes {folder tag vdd} {
+# Output at every code at one supply from one transient that steps the code every hold. Under
+# signoff ngspice runs in HSPICE compatibility mode, where a dc sweep solves each point from
+# scratch, and 64 such solves of the extracted block took 4 CPU minutes. In the transient each
+# code starts from the one before. A hold of 40 us is 12 time constants of vref, the string
+# below its tap with the tree's on-resistance against the 5 pF load, and each code is read at
+# the end of its hold.
+proc trim::sweep_codes {folder tag vdd {hold 40e-6} {edge 1e-7}} {
     global env
     set lines [list "* bgr300 at all 64 codes" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" \
-        "VDD vdd 0 $vdd" "VCODE code 0 0" "CLOAD vref 0 5p"]
+        "VDD vdd 0 $vdd" "CLOAD vref 0 5p"]
     for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "BTRIM$bit trim$bit 0 V = $vdd * (floor(v(code) / [expr {1 << $bit}] + 0.01) - 2 * floor(v(code) / [expr {2 << $bit}] + 0.01))"
+        set level 0
+        set wave [list 0 0]
+        for {set code 1} {$code < 64} {incr code} {
+            set next [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            if {$next != $level} {
+                set start [expr {$code * $hold}]
+                lappend wave $start $level [expr {$start + $edge}] $next
+                set level $next
+            }
+        }
+        lappend lines "VTRIM$bit trim$bit 0 PWL($wave)"
     }
-    lappend lines .control "dc vcode 0 63 1"
-    for {set code 0} {$code < 64} {incr code} {
-        lappend lines "let c$code = v(vref)\[$code\] * 1000"
-        lappend lines "print c$code"
-    }
+    lappend lines ".options reltol=1e-4" .control "tran [expr {$hold / 20}] [expr {64 * $hold}] 0 [expr {$hold / 20}]"
     set names {}
     for {set code 0} {$code < 64} {incr code} {
+        lappend lines "meas tran at$code find v(vref) at=[expr {($code + 1) * $hold - $edge}]" \
+            "let c$code = at$code * 1000" "print c$code"
         lappend names c$code
     }
     return [run_deck $folder $tag $lines $names]
