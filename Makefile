@@ -60,6 +60,7 @@ check: cells
 
 test: signoff
 	$(MAKE) check
+	$(MAKE) wiring
 	$(MAKE) unit
 
 # STUDIES

@@ -34,6 +34,10 @@ RSEED_START seed_start hold_start 1e12
 .nodeset v(hold_a)=0 v(hold_b)=0 v(hold_qb)=0 v(hold_x)=0 v(hold_gate)=0 v(hold_load)=0
 + v(hold_tail)=0 v(hold_nb)=0 v(hold_pb)=0 v(hold_start)=0
 
+
+* The kit's noise analysis does not run under KLU, which the configuration sets for every
+* simulation, so this deck goes back to the sparse solver.
+.options sparse
 .control
 * OPERATING POINT
 * The one solve from scratch. It may take gmin and source stepping but not ngspice's last resort, a

@@ -10,13 +10,18 @@ set folder $env(SIGNOFF_DIR)
 
 if {[catch {
     # FIRST RUN
-    set points [list {u32 3.3 32} {u32_3v0 3.0 32} {u32_3v6 3.6 32} {c0 3.3 0} {c63 3.3 63}]
+    # The supply points are ops at code 32. The codes at 3.3 V, which leave the core where it is,
+    # come from one transient after them through code 32, codes 0 and 63 and each bit flipped.
+    set codes {32 0 63}
     for {set bit 0} {$bit < 6} {incr bit} {
-        lappend points [list flip$bit 3.3 [expr {32 ^ (1 << $bit)}]]
+        lappend codes [expr {32 ^ (1 << $bit)}]
     }
-    set first [trim::solve $folder first $points]
-    lassign $first v32 v32_3v0 v32_3v6 v0 v63
-    set flips [lrange $first 5 end]
+    set first [trim::solve_and_step $folder first [list {u32 3.3 32} {u32_3v0 3.0 32} {u32_3v6 3.6 32}] 3.3 $codes]
+    lassign $first v32 v32_3v0 v32_3v6 c32 v0 v63
+    set stepped_flips [lrange $first 6 end]
+
+    # Each bit's shift is taken within the transient and added to the untrimmed op
+    set flips [lmap flip $stepped_flips {expr {$v32 + $flip - $c32}}]
 
     # PICK AND SECOND RUN
     set code [trim::pick $v32 $flips 300.0]
@@ -24,7 +29,7 @@ if {[catch {
     if {abs($repeat - $v32) > 0.001} {
         error "the second run's untrimmed output $repeat mV differs from the first run's $v32 mV by more than 1 uV"
     }
-    lassign [trim::shift_error $v0 $v63 $v32 $flips] weight
+    lassign [trim::shift_error $v0 $v63 $c32 $stepped_flips] weight
 } message]} {
     puts stderr "trim: $message"
     exit 1

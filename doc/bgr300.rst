@@ -1,7 +1,7 @@
-bgr300 schematic
-================
+bgr300
+======
 
-bgr/bgr300.spice is the transistor-level schematic of the reference. It is built only from the subcircuits of the project's cells, and it has no layout yet, so every figure below is the schematic's, from ``signoff run`` with the items ROW/schematic.
+bgr/bgr300.spice is the transistor-level schematic of the reference. It is built only from the subcircuits of the project's cells. bgr/layout.tcl draws its layout from the same cells, and ``signoff run`` judges every row on the netlist that it extracts from that layout. The schematic's own figures, from the runs before the layout existed, stand beside the extracted ones below.
 
 Circuit
 -------
@@ -11,6 +11,106 @@ Circuit
 - The amplifier is the PMOS pair diffpair_cc with the NMOS load mirror_row_n, then cs_n against bias_p. Its inputs take the branch tops so that the loop through branch B is negative. mim_comp, 30 units of 10 x 10 um, is the Miller capacitor from the mirror gate to the first stage's output x. Both load groups go to vss through degeneration resistors of 0.12 V, and cs_n through one of the same drop, so x sits at the load's diode voltage and the load mirror adds no offset of its own.
 - bias_n's diode takes the mirror's bias output and sets the cascode gate, and bias_n copies it into bias_p, whose second group loads the second stage and whose third feeds replica_n.
 - The output branch carries a quarter of a core branch through string_low and string_trim, and trim_tree puts the selected tap on vref.
+
+Layout
+------
+
+bgr/layout.tcl places every instance of the schematic as its cell and draws the wiring between them. The floorplan is a table, bgr/floorplan.txt, so a cell that grows moves its neighbours by an edit of its x or of the row order. The block is 539.6 x 584.2 um.
+
+- The cells stand in fourteen rows. Each row sits on a metal1 strap of its rail, and a metal1 drop from the strap covers the bottom side of each cell's ring. The vss straps run to a spine on the left edge and the vdd straps to a spine on the right edge, so every substrate tap is on the one vss and every N-well on vdd.
+- Between two rows lies a channel. A pin leaves its cell straight up or down on metal3, through the cell's own column, since the MOS cells keep their pin trunks in a column of their own right of the ring and the resistor and PNP cells have no other metal3. In the channel each net gets one metal4 track by the left-edge rule. A leg from the row below ends under any leg from the row above that it would meet.
+- A net in more than one channel joins its tracks on a metal3 column in the left or right margin. vdd and vss pins of a cell in a row of the other rail reach the spines on tracks of their own.
+- A capacitor's tab leaves sideways out of the cell before it turns, so no wire crosses a MIM plate on metal3 or metal4. The metal4 tracks lie only in channels, and no channel runs over a capacitor.
+- vref and trim5 to trim0 rise from the trim tree in the top row to the top edge, where they are labelled on metal3. vdd and vss are labelled on their spines.
+
+The rows, from the bottom of the block up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Rail
+     - Cells, left to right
+   * - bias
+     - vss
+     - bias_n, comp_n, start_inverter, two por_inverter_n, degeneration_second
+   * - r1b
+     - vss
+     - R1b, mirrored left to right
+   * - r1a
+     - vss
+     - R1a
+   * - load
+     - vss
+     - the load's degeneration A, R2, the load's degeneration B mirrored
+   * - core
+     - vss
+     - mim_comp, cs_n, pnp8_cc, por_cap, por_diode
+   * - amp
+     - vss
+     - mirror_row_n, por_clamp, replica_n
+   * - pair
+     - vdd
+     - bias_p, diffpair_cc, por_hold_p, por_inverter_p, keep_switch, comp_p
+   * - degen
+     - vss
+     - the degeneration of mirror groups A, C and B, B mirrored
+   * - mirror
+     - vdd
+     - mirror_row
+   * - degen_bias
+     - vss
+     - the degeneration of mirror groups F and T, T mirrored
+   * - inject
+     - vdd
+     - inject_p
+   * - startup
+     - vdd
+     - startup_p
+   * - string
+     - vss
+     - string_low, string_trim
+   * - tree
+     - vss
+     - trim_tree
+
+The core's axis is x = 250 um of the cell area. pnp8_cc, R1a, R1b, R2, diffpair_cc and mirror_row are centred on it, R1b and the load's degeneration B are mirror images of R1a and A, and a and b leave R1a and R1b at opposite ends. The cells themselves are not symmetric about the axis: pnp8_cc brings Q1 and Q2 out on two stacked metal3 bars, and the pair and the mirror keep their pin trunks at their right side. So a and b are drawn on the same layers but not as mirror images. In the extraction a carries 380 fF of wiring and b 356 fF, 6.5 % apart (doc/wiring.rst).
+
+The string's taps t1 to t61 run straight up to the tree. Taps t0 and t62 sit 0.145 um from t1 and t63, too close for two metal3 legs side by side, so they leave the string downwards and come round a column.
+
+Share of the area, from the cells' bounding boxes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area, um2
+     - Share
+   * - core: pnp8_cc, R1a, R1b, R2
+     - 14,170
+     - 4.5 %
+   * - core mirror and its degeneration
+     - 31,870
+     - 10.1 %
+   * - amplifier and Miller capacitor
+     - 26,080
+     - 8.3 %
+   * - bias
+     - 9,080
+     - 2.9 %
+   * - start-up and power-on hold
+     - 27,090
+     - 8.6 %
+   * - output string and trim tree
+     - 11,330
+     - 3.6 %
+   * - channels, margins and the space beside short cells
+     - 195,620
+     - 62.1 %
+
+The stretch row area reads 315,240 um2 against 40,000 um2. The cells alone take 119,620 um2, three times the row. Most of the rest is space beside short cells in rows whose height one tall cell sets, and channels of two to six tracks that span the whole block. A floorplan with folded resistor strings and rows packed to one height would take back part of it.
+
+The layout passes Magic's full DRC, the kit's KLayout deck, LVS with pins and device sizes, extraction and the LEF check in ``signoff run``. The script's refusals have one test each in tests/layout.test.
 
 Start-up
 --------

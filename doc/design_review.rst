@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of the design review's findings, of the review of the start-up and sigma amendment (findings 11 to 15), of the first schematic's fast-ramp cycle and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker and the bgr300 schematic with its dc, tc, startup, trim, trimdnl, loop and release benches are built. ``make test`` builds the cells, runs ``signoff run signoff/bgr300.toml`` with the unit_off_centroid, ring_segment_deleted and no_startup faults, runs ``make check`` and runs our tests in tests/. Findings that need the layout are covered by a part still to come, named in the order of the architecture, Releases.
+This is the project's table of the design review's findings, of the review of the start-up and sigma amendment (findings 11 to 15), of the first schematic's fast-ramp cycle and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker, the bgr300 schematic with its dc, tc, startup, trim, trimdnl, loop and release benches, and the bgr300 layout are built. ``make test`` builds the cells and the layout, runs ``signoff run signoff/bgr300.toml`` on the extracted netlist with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Findings that need the layout are covered by a part still to come, named in the order of the architecture, Releases.
 
 Findings of the design review
 -----------------------------
@@ -32,8 +32,8 @@ Findings of the design review
      - Zero current is a stable state for about half of the parts.
      - With equal branch currents the branch tops stay within 1 mV of each other below about 0.7 uA at 27 C and 1.0 uA at -40 C, which is less than the amplifier offset. With an offset of the wrong sign the core stayed at zero or at a partial current, and a start-up released on a node voltage cannot both hold at -40 C and let go at 125 C.
      - high
-     - The start-up branch senses a replica of Q1's emitter current and holds until each branch carries half its running current at -40 C. Two locked start-up rows run 20 mismatch samples at each of tt_m40 and ss_m40. The fault no_startup leaves the branch out, and the own rows dc.vref_mv and dc.core_ua make a DC solve on a false state fail. Case 1 of the second review below moves the release point.
-     - The start-up senses Q1's share of branch A against the output string and injects a limited current into branch A while the core is off, so the amplifier is driven the right way inside the dead zone whatever the sign of its offset. The locked start-up rows on 20 mismatch samples at tt_m40 and ss_m40 are met on the 1 us ramp, and own rows repeat them on the 1 ms ramp. v(a) - v(b) at the operating point is positive on 9 samples and negative on 11 at each corner. The dc bench's own rows dc_vref and dc_core_current hold every solve from scratch to 280 to 320 mV and at least 1.5 uA. The no_startup fault leaves the comparator and the injection out, and ``signoff run`` catches it on startup_not_stuck/schematic.
+     - The start-up branch senses a replica of Q1's emitter current and holds until each branch carries half its running current at -40 C. Two locked start-up rows run 20 mismatch samples at each of tt_m40 and ss_m40. The own rows dc.vref_mv and dc.core_ua make a DC solve on a false state fail. The no_startup fault is out until it is planted in the layout (signoff/pending). Case 1 of the second review below moves the release point.
+     - The start-up senses Q1's share of branch A against the output string and injects a limited current into branch A while the core is off, so the amplifier is driven the right way inside the dead zone whatever the sign of its offset. The locked start-up rows on 20 mismatch samples at tt_m40 and ss_m40 are met on the 1 us ramp, and own rows repeat them on the 1 ms ramp. v(a) - v(b) at the operating point is positive on 9 samples and negative on 11 at each corner. The dc bench's own rows dc_vref and dc_core_current hold every solve from scratch to 280 to 320 mV and at least 1.5 uA. The no_startup fault left the comparator and the injection out of the schematic and was caught on startup_not_stuck/schematic. After extraction a patch of the schematic alone cannot be caught, so the fault is out until it is planted in the layout (signoff/pending).
    * - 4
      - The settle figure measured nothing or went negative.
      - On the 1 ms ramp vref enters its band before the ramp ends, so a time counted from the ramp end came out at -537 us. A monotonic rise never leaves the band, so the measure failed and voided the run.

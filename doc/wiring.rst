@@ -28,22 +28,22 @@ Present layout
    Wiring capacitance from build/extracted/bgr300.spice
 
    net     wiring fF  largest partners in fF
-   gate      788.133  x 382.390, vdd 163.570, vss 49.472
-   x         699.449  gate 382.390, vss 116.130, load 49.880
+   gate      788.042  x 382.250, vdd 163.570, vss 49.483
+   x         637.719  gate 382.250, vss 102.340, load 49.955
    vref        4.541  vss 1.336, trim5 0.659, xtree_trimb5 0.573
-   a         375.280  vdd 108.580, vss 65.032, b 52.389
-   b         356.549  vdd 104.640, vss 56.013, a 52.389
+   a         380.372  vdd 108.540, vss 63.303, b 52.389
+   b         356.282  vdd 104.640, vss 56.429, a 52.389
 
    figure                                          value  unit
    vref wiring plus the 5 pF load               5004.541  fF
    vref settle budget, total under             17000.000  fF
    vref margin                                 11995.459  fF
    vref settle budget                                met
-   a less b, of the mean of a and b                5.119  %
+   a less b, of the mean of a and b                6.540  %
 
 - vref's wiring is small beside its load, so the budget is met with most of it to spare.
 - Of the capacitance between gate and x, 323.2 fF lies inside mim_comp, between its plates outside the MIM dielectric, as signoff's extraction of mim_comp alone shows. It adds to the Miller capacitance of the 30 units.
-- a and b are not drawn alike. Beyond their totals, their neighbours differ. a runs beside the injection's last node inject7 with 30.4 fF, and b beside gate and x with 38.9 and 34.4 fF.
+- a and b are not drawn alike. Beyond their totals, their neighbours differ. a runs beside the injection's last node inject7 with 30.4 fF and beside keep with 21.8 fF, and b beside gate and x with 38.9 and 33.1 fF.
 
 Hand check of vref
 ------------------

@@ -38,37 +38,95 @@ proc trim::run_deck {folder tag lines names} {
     return [read_values $output $names]
 }
 
-# Output at every code at one supply from one transient that steps the code every hold. Under
-# signoff ngspice runs in HSPICE compatibility mode, where a dc sweep solves each point from
-# scratch, and 64 such solves of the extracted block took 4 CPU minutes. In the transient each
-# code starts from the one before. A hold of 40 us is 12 time constants of vref, the string
-# below its tap with the tree's on-resistance against the 5 pF load, and each code is read at
-# the end of its hold.
-proc trim::sweep_codes {folder tag vdd {hold 40e-6} {edge 1e-7}} {
+# Output at a list of codes at one supply from one transient that steps the code every hold, in
+# mV in the order of the list. Under signoff ngspice runs in HSPICE compatibility mode, where a dc
+# sweep or an op solves each point from scratch, and 64 such solves of the extracted block took 4
+# CPU minutes. In the transient each code starts from the one before. A hold of 40 us is 12 time
+# constants of vref, the string below its tap with the tree's on-resistance against the 5 pF
+# load, and each code is read at the end of its hold.
+proc trim::solve_codes {folder tag vdd codes {hold 40e-6} {edge 1e-7}} {
     global env
-    set lines [list "* bgr300 at all 64 codes" \
+    lassign [code_steps $vdd $codes $hold $edge] sources commands names
+    set lines [list "* bgr300 at [llength $codes] codes" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" \
-        "VDD vdd 0 $vdd" "CLOAD vref 0 5p"]
+        "VDD vdd 0 $vdd" "CLOAD vref 0 5p" {*}$sources ".options reltol=1e-4" .control {*}$commands]
+    return [run_deck $folder $tag $lines $names]
+}
+
+# Ops at a list of points {name vdd code}, all at the first code of the list that follows, and
+# then the transient through that list at vdd, in one run so the netlist is read once. The deck
+# keeps ngspice's default tolerances, since its ops must repeat those of trim::solve to 1 uV.
+proc trim::solve_and_step {folder tag points vdd codes {hold 40e-6} {edge 1e-7}} {
+    global env
+    lassign [code_steps $vdd $codes $hold $edge] sources commands names
+    set lines [list "* bgr300 at [llength $points] points and [llength $codes] codes" \
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" \
+        "VDD vdd 0 $vdd" "CLOAD vref 0 5p" {*}$sources .control]
+    set point_names {}
+    foreach point $points {
+        lassign $point name point_vdd code
+        if {$code != [lindex $codes 0]} {
+            error "point $name is at code $code, but the ops run at the transient's first code [lindex $codes 0]"
+        }
+        lappend lines "alter vdd dc = $point_vdd"
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $point_vdd : 0}]"
+        }
+        lappend lines op "let $name = v(vref) * 1000" "print $name"
+        lappend point_names $name
+    }
+    lappend lines "alter vdd dc = $vdd"
     for {set bit 0} {$bit < 6} {incr bit} {
-        set level 0
+        lappend lines "alter vtrim$bit dc = [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]"
+    }
+    lappend lines {*}$commands
+    return [run_deck $folder $tag $lines [concat $point_names $names]]
+}
+
+# Trim sources that step through the codes every hold, and the transient that reads each one.
+# Each input is a dc source at the first code's level in series with a wave of the steps from
+# it, which is 0 at the start, so an op sees the same dc sources as in trim::solve.
+proc trim::code_steps {vdd codes hold edge} {
+    if {[llength $codes] == 0} {
+        error "no code to solve"
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+            error "code $code is not one of 0 to 63"
+        }
+    }
+    set sources {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set first [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]
+        set level $first
         set wave [list 0 0]
-        for {set code 1} {$code < 64} {incr code} {
-            set next [expr {($code >> $bit) & 1 ? $vdd : 0}]
+        for {set k 1} {$k < [llength $codes]} {incr k} {
+            set next [expr {([lindex $codes $k] >> $bit) & 1 ? $vdd : 0}]
             if {$next != $level} {
-                set start [expr {$code * $hold}]
-                lappend wave $start $level [expr {$start + $edge}] $next
+                set start [expr {$k * $hold}]
+                lappend wave $start [expr {$level - $first}] [expr {$start + $edge}] [expr {$next - $first}]
                 set level $next
             }
         }
-        lappend lines "VTRIM$bit trim$bit 0 PWL($wave)"
+        lappend sources "VTRIM$bit level$bit 0 $first" "VSTEP$bit trim$bit level$bit PWL($wave)"
     }
-    lappend lines ".options reltol=1e-4" .control "tran [expr {$hold / 20}] [expr {64 * $hold}] 0 [expr {$hold / 20}]"
+    set count [llength $codes]
+    set commands [list "tran [expr {$hold / 20}] [expr {$count * $hold}] 0 [expr {$hold / 20}]"]
     set names {}
-    for {set code 0} {$code < 64} {incr code} {
-        lappend lines "meas tran at$code find v(vref) at=[expr {($code + 1) * $hold - $edge}]" \
-            "let c$code = at$code * 1000" "print c$code"
-        lappend names c$code
+    for {set k 0} {$k < $count} {incr k} {
+        lappend commands "meas tran at$k find v(vref) at=[expr {($k + 1) * $hold - $edge}]" \
+            "let p$k = at$k * 1000" "print p$k"
+        lappend names p$k
     }
-    return [run_deck $folder $tag $lines $names]
+    return [list $sources $commands $names]
+}
+
+proc trim::sweep_codes {folder tag vdd {hold 40e-6} {edge 1e-7}} {
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend codes $code
+    }
+    return [solve_codes $folder $tag $vdd $codes $hold $edge]
 }

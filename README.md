@@ -8,7 +8,8 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 
 | Command | What it does |
 |---|---|
-| `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE) |
+| `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE), then the bgr300 layout into build/mag/bgr300.mag with its GDS and LEF |
+| `make layout` | builds the bgr300 layout alone, from bgr/floorplan.txt by bgr/layout.tcl |
 | `make check` | runs the invariant checker on every built cell |
 | `make test` | runs `signoff run signoff/bgr300.toml`, `make check` and our own tests, and fails when any of them fails |
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
@@ -95,7 +96,20 @@ The start-up compares a tap of R1a with the bottom tap of the output string, so 
 | loop | benches/loop.tcl, two ac runs on a copy of the netlist broken at the gate of cs_n (Middlebrook's double injection), with tcl/bench/loop.tcl | pm_deg (least over the unity crossings), gain_db (a minus b to the mirror gate at 0.1 Hz), and ugf_khz, crossings, stage1_db and stage2_db, judged by no row |
 | release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua |
 
-signoff/pending lists what each binding row reads on the schematic. The own rows of the loop, dc and release benches are stretch rows held by goals until the layout exists, and the no_startup fault leaves the start-up comparator and injection out of the schematic.
+Every row is judged on the netlist that signoff extracts from the layout. signoff/pending lists each row that is missed there, with its figure. The loop gain stands as a stretch row held by a goal, since the pending list takes no new spec rows.
+
+### Layout
+
+bgr/layout.tcl assembles the bgr300 layout in Magic from the built cells. bgr/floorplan.txt is its table, in four parts.
+
+| Entry | Fields | Meaning |
+|---|---|---|
+| row | name, rail | rows from the bottom of the block up, each on a metal1 strap of its rail |
+| cell | instance, row, x, orientation | the left edge of the cell's bounding box in um, N as drawn or FN mirrored left to right |
+| net, bus | name, side, pins | each pin as INSTANCE.PIN:up or :down, into the channel above or below its row |
+| port | name, pin | a port that rises from its pin to the top edge, labelled on metal3 |
+
+The script gives each net of a channel a metal4 track, joins a net's tracks in several channels on a metal3 column in the margin it names, and takes vdd and vss to the rail spines on the block's right and left edges. It refuses, with one line and nothing written, a floorplan that puts two cells of a row closer than 2 um, names a cell whose .mag is not built, leaves a port of the schematic or a pin of a net without a route, or holds a line it cannot read. doc/bgr300.rst gives the floorplan and its figures after extraction.
 
 ## Dicts
 
@@ -130,7 +144,7 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 | tcl/sigma/ | the copies of the kit's devices, the decks and figures of the sigma shares |
 | tcl/mc/ | the Monte Carlo report from signoff's values.csv |
 | tcl/wiring/ | the wiring capacitance report from the extracted netlist |
-| bgr/ | the bgr300 schematic |
+| bgr/ | the bgr300 schematic, its floorplan table and the layout script |
 | benches/ | ngspice decks and the Tcl command benches |
 | cells/ | one dict for each generated cell |
 | signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
