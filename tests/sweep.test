@@ -1,0 +1,139 @@
+# CODE SWEEP AS ONE TRANSIENT
+# trim::sweep_codes on tests/cases/spice/sweep_bgr300.sp at tt, 27 C and 3.3 V, against one op per
+# code on the same stand-in. The stand-in adds no load of its own. Its vref sees the deck's 5 pF
+# through about 600 kOhm of string below the tap.
+source tcl/trim/run.tcl
+
+set sweep_folder [file join build tests sweep]
+file delete -force $sweep_folder
+file mkdir $sweep_folder
+
+# Header with the kit's path
+set handle [open [case spice/sweep_header.sp] r]
+set sweep_header [string map [list PDK_ROOT $env(PDK_ROOT)] [read $handle]]
+close $handle
+set handle [open [file join $sweep_folder header.spice] w]
+puts -nonewline $handle $sweep_header
+close $handle
+
+# Runs trim::sweep_codes with signoff's two paths set to the stand-in header and the netlist given
+proc sweep_run {netlist tag args} {
+    global env sweep_folder
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER [file join $sweep_folder header.spice] SIGNOFF_NETLIST $netlist]
+    set code [catch {trim::sweep_codes $sweep_folder $tag 3.3 {*}$args} result]
+    array unset env SIGNOFF_*
+    array set env $saved
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# The reference deck is written here and not by trim::run_deck, so that it shares nothing with
+# the code under test but the stand-in
+proc sweep_reference {netlist} {
+    global sweep_folder
+    set lines [list "* bgr300 stand-in, one op per code" \
+        ".include [file join $sweep_folder header.spice]" ".include $netlist" \
+        "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" "VDD vdd 0 3.3"]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "VTRIM$bit trim$bit 0 0"
+    }
+    lappend lines .control
+    set names {}
+    for {set code 0} {$code < 64} {incr code} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? 3.3 : 0}]"
+        }
+        lappend lines op "let dc$code = v(vref) * 1000" "print dc$code"
+        lappend names dc$code
+    }
+    lappend lines .endc .end
+
+    set deck [file join $sweep_folder reference.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set output [file join $sweep_folder reference.out]
+    if {[catch {exec ngspice -b $deck > $output 2> [file join $sweep_folder reference.err]} message]} {
+        error "ngspice on $deck failed: $message"
+    }
+    return [trim::read_values $output $names]
+}
+
+# Largest distance between two lists of 64 values in mV, in uV, with its code
+proc sweep_apart {values reference} {
+    trim::numbers $values 64 "transient values"
+    trim::numbers $reference 64 "op values"
+    set worst 0.0
+    set at 0
+    for {set code 0} {$code < 64} {incr code} {
+        set apart [expr {abs([lindex $values $code] - [lindex $reference $code]) * 1000}]
+        if {$apart > $worst} {
+            set worst $apart
+            set at $code
+        }
+    }
+    return [list $worst $at]
+}
+
+proc sweep_values_verdict {values reference} {
+    set limit 2.0
+    lassign [sweep_apart $values $reference] worst at
+    set figures [format "%.2f uV at code %d against a limit of %g uV" $worst $at $limit]
+    if {$worst <= $limit} {
+        return "values agree, $figures"
+    }
+    return "values apart, $figures"
+}
+
+proc sweep_dnl_verdict {values reference} {
+    set limit 0.005
+    lassign [trim::dnl $values] low high
+    lassign [trim::dnl $reference] reference_low reference_high
+    set apart [expr {max(abs($low - $reference_low), abs($high - $reference_high))}]
+    set figures [format "%.4f / %.4f LSB against %.4f / %.4f, %.4f LSB apart against a limit of %g" \
+        $low $high $reference_low $reference_high $apart $limit]
+    if {$apart <= $limit} {
+        return "DNL agrees, $figures"
+    }
+    return "DNL apart, $figures"
+}
+
+# Each run's error is kept, so that every test that needs the run fails with it
+proc sweep_result {name} {
+    global sweep_runs
+    lassign $sweep_runs($name) code result
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# RUNS
+set sweep_netlist [case spice/sweep_bgr300.sp]
+set sweep_runs(reference) [list [catch {sweep_reference $sweep_netlist} result] $result]
+set sweep_runs(settled) [list [catch {sweep_run $sweep_netlist settled} result] $result]
+set sweep_runs(short) [list [catch {sweep_run $sweep_netlist short 0.5e-6} result] $result]
+
+# SETTLED HOLD
+# The default hold of 40 us leaves the worst code about 1.3 uV apart, and a hold of 80 us left it
+# 1.2 uV apart, so what is left is the transient's tolerance and not its settling
+test sweep.settled.values {sweep_values_verdict [sweep_result settled] [sweep_result reference]} {values agree*} glob
+test sweep.settled.dnl {sweep_dnl_verdict [sweep_result settled] [sweep_result reference]} {DNL agrees*} glob
+
+# SHORT HOLD
+# A hold of 0.5 us is a sixth of vref's time constant, so the comparison must fail
+test sweep.short.values {sweep_values_verdict [sweep_result short] [sweep_result reference]} {values apart*} glob
+test sweep.short.dnl {sweep_dnl_verdict [sweep_result short] [sweep_result reference]} {DNL apart*} glob
+
+# MISSING NETLIST
+test sweep.missing_netlist {sweep_run [file join $sweep_folder none.spice] missing} {ngspice on *missing.sp failed*} error
+
+foreach name {settled short} {
+    if {![catch {list [sweep_values_verdict [sweep_result $name] [sweep_result reference]] \
+            [sweep_dnl_verdict [sweep_result $name] [sweep_result reference]]} verdicts]} {
+        puts "sweep $name: [join $verdicts {; }]"
+    }
+}
