@@ -137,3 +137,54 @@ foreach name {settled short} {
         puts "sweep $name: [join $verdicts {; }]"
     }
 }
+
+# OPS AND STEPS IN ONE DECK
+# trim::solve_and_step must repeat trim::solve's ops, as the trim bench compares the two runs to
+# 1 uV, and its stepped codes must match one op per code within the 2 uV of the sweep.
+proc sweep_with_paths {script} {
+    global env sweep_folder sweep_netlist
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_HEADER [file join $sweep_folder header.spice] SIGNOFF_NETLIST $sweep_netlist]
+    set code [catch {uplevel #0 $script} result]
+    array unset env SIGNOFF_*
+    array set env $saved
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+set sweep_points {{u32 3.3 32} {u32_3v0 3.0 32}}
+set sweep_codes_stepped {32 0 63 33 48}
+set sweep_runs(solve) [list [catch {sweep_with_paths {trim::solve $sweep_folder solve $sweep_points}} result] $result]
+set sweep_runs(stepped) [list [catch {sweep_with_paths {trim::solve_and_step $sweep_folder stepped $sweep_points 3.3 $sweep_codes_stepped}} result] $result]
+
+proc sweep_ops_apart {} {
+    set solved [sweep_result solve]
+    set stepped [lrange [sweep_result stepped] 0 1]
+    trim::numbers $solved 2 "ops of trim::solve"
+    trim::numbers $stepped 2 "ops of trim::solve_and_step"
+    set worst 0.0
+    foreach a $solved b $stepped {
+        set worst [expr {max($worst, abs($a - $b) * 1000)}]
+    }
+    return [expr {$worst <= 1.0 ? "ops agree" : "ops apart by [format %.3f $worst] uV"}]
+}
+
+proc sweep_steps_apart {} {
+    set stepped [lrange [sweep_result stepped] 2 end]
+    set reference [sweep_result reference]
+    set worst 0.0
+    foreach value $stepped code $::sweep_codes_stepped {
+        set worst [expr {max($worst, abs($value - [lindex $reference $code]) * 1000)}]
+    }
+    return [expr {$worst <= 2.0 ? "steps agree" : "steps apart by [format %.3f $worst] uV"}]
+}
+
+test sweep.stepped.ops {sweep_ops_apart} {ops agree}
+test sweep.stepped.codes {sweep_steps_apart} {steps agree}
+test sweep.stepped.other_code {
+    sweep_with_paths {trim::solve_and_step $sweep_folder other {{u33 3.3 33}} 3.3 {32 0}}
+} {point u33 is at code 33*} error
+test sweep.stepped.no_code {trim::code_steps 3.3 {} 40e-6 1e-7} {no code to solve} error
+test sweep.stepped.code_64 {trim::code_steps 3.3 {32 64} 40e-6 1e-7} {code 64 is not one of 0 to 63} error

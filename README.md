@@ -91,8 +91,8 @@ The start-up compares a tap of R1a with the bottom tap of the output string, so 
 | dc | benches/dc.sp | vref_mv, idd_ua, core_ua, cs_margin_mv and load_margin_mv (second-stage headroom), line_mv, psrr_db_1k, noise_uvrms (tap t32 with the tree's thermal noise), noise_vref_uvrms (judged by no row), zout_kohm (output impedance at 1 Hz) |
 | tc | benches/tc.sp | box_ppm over -40 to 125 C at code 32 |
 | startup | benches/startup.sp with benches/startup_post.tcl | settle_us, final_mv |
-| trim | benches/trim.tcl, two ngspice runs around the routine of tcl/trim/pick.tcl | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb |
-| trimdnl | benches/trimdnl.tcl | min_lsb, max_lsb |
+| trim | benches/trim.tcl, two ngspice runs around the routine of tcl/trim/pick.tcl, the first with the supply points as ops and codes 32, 0, 63 and each bit flipped from one transient | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb |
+| trimdnl | benches/trimdnl.tcl, all 64 codes from one transient with a 40 us hold a code | min_lsb, max_lsb |
 | loop | benches/loop.tcl, two ac runs on a copy of the netlist broken at the gate of cs_n (Middlebrook's double injection), with tcl/bench/loop.tcl | pm_deg (least over the unity crossings), gain_db (a minus b to the mirror gate at 0.1 Hz), and ugf_khz, crossings, stage1_db and stage2_db, judged by no row |
 | release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua |
 
