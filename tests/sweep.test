@@ -154,16 +154,16 @@ proc sweep_with_paths {script} {
     return $result
 }
 
-set sweep_points {{u32 3.3 32} {u32_3v0 3.0 32}}
+set sweep_points {{u32 3.3 32}}
 set sweep_codes_stepped {32 0 63 33 48}
 set sweep_runs(solve) [list [catch {sweep_with_paths {trim::solve $sweep_folder solve $sweep_points}} result] $result]
 set sweep_runs(stepped) [list [catch {sweep_with_paths {trim::solve_and_step $sweep_folder stepped $sweep_points 3.3 $sweep_codes_stepped}} result] $result]
 
 proc sweep_ops_apart {} {
     set solved [sweep_result solve]
-    set stepped [lrange [sweep_result stepped] 0 1]
-    trim::numbers $solved 2 "ops of trim::solve"
-    trim::numbers $stepped 2 "ops of trim::solve_and_step"
+    set stepped [lrange [sweep_result stepped] 0 0]
+    trim::numbers $solved 1 "op of trim::solve"
+    trim::numbers $stepped 1 "op of trim::solve_and_step"
     set worst 0.0
     foreach a $solved b $stepped {
         set worst [expr {max($worst, abs($a - $b) * 1000)}]
@@ -172,7 +172,7 @@ proc sweep_ops_apart {} {
 }
 
 proc sweep_steps_apart {} {
-    set stepped [lrange [sweep_result stepped] 2 end]
+    set stepped [lrange [sweep_result stepped] 1 end]
     set reference [sweep_result reference]
     set worst 0.0
     foreach value $stepped code $::sweep_codes_stepped {
@@ -185,6 +185,9 @@ test sweep.stepped.ops {sweep_ops_apart} {ops agree}
 test sweep.stepped.codes {sweep_steps_apart} {steps agree}
 test sweep.stepped.other_code {
     sweep_with_paths {trim::solve_and_step $sweep_folder other {{u33 3.3 33}} 3.3 {32 0}}
-} {point u33 is at code 33*} error
+} {point u33 is at 3.3 V and code 33*} error
+test sweep.stepped.other_supply {
+    sweep_with_paths {trim::solve_and_step $sweep_folder other {{u32_3v0 3.0 32}} 3.3 {32 0}}
+} {point u32_3v0 is at 3.0 V and code 32*} error
 test sweep.stepped.no_code {trim::code_steps 3.3 {} 40e-6 1e-7} {no code to solve} error
 test sweep.stepped.code_64 {trim::code_steps 3.3 {32 64} 40e-6 1e-7} {code 64 is not one of 0 to 63} error

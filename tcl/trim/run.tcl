@@ -54,9 +54,10 @@ proc trim::solve_codes {folder tag vdd codes {hold 40e-6} {edge 1e-7}} {
     return [run_deck $folder $tag $lines $names]
 }
 
-# Ops at a list of points {name vdd code}, all at the first code of the list that follows, and
-# then the transient through that list at vdd, in one run so the netlist is read once. The deck
-# keeps ngspice's default tolerances, since its ops must repeat those of trim::solve to 1 uV.
+# Ops at a list of points {name vdd code}, all at the supply and the first code of the list that
+# follows, and then the transient through that list, in one run so the netlist is read once. The
+# deck keeps ngspice's default tolerances, since its ops must repeat those of trim::solve to 1 uV,
+# and at t = 0 its trim sources stand where trim::solve's dc sources would.
 proc trim::solve_and_step {folder tag points vdd codes {hold 40e-6} {edge 1e-7}} {
     global env
     lassign [code_steps $vdd $codes $hold $edge] sources commands names
@@ -67,27 +68,20 @@ proc trim::solve_and_step {folder tag points vdd codes {hold 40e-6} {edge 1e-7}}
     set point_names {}
     foreach point $points {
         lassign $point name point_vdd code
-        if {$code != [lindex $codes 0]} {
-            error "point $name is at code $code, but the ops run at the transient's first code [lindex $codes 0]"
-        }
-        lappend lines "alter vdd dc = $point_vdd"
-        for {set bit 0} {$bit < 6} {incr bit} {
-            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $point_vdd : 0}]"
+        if {$point_vdd != $vdd || $code != [lindex $codes 0]} {
+            error "point $name is at $point_vdd V and code $code, but the ops run at the transient's $vdd V and code [lindex $codes 0]"
         }
         lappend lines op "let $name = v(vref) * 1000" "print $name"
         lappend point_names $name
-    }
-    lappend lines "alter vdd dc = $vdd"
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "alter vtrim$bit dc = [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]"
     }
     lappend lines {*}$commands
     return [run_deck $folder $tag $lines [concat $point_names $names]]
 }
 
-# Trim sources that step through the codes every hold, and the transient that reads each one.
-# Each input is a dc source at the first code's level in series with a wave of the steps from
-# it, which is 0 at the start, so an op sees the same dc sources as in trim::solve.
+# Trim sources that step through the codes every hold, and the transient that reads each one. A
+# dc source in series with a wave of the steps would let an op see trim::solve's sources at any
+# supply, but under signoff's compatibility mode the transient then stops at the first step with
+# too small a time step, so each input is one wave from 0 to vdd.
 proc trim::code_steps {vdd codes hold edge} {
     if {[llength $codes] == 0} {
         error "no code to solve"
@@ -99,18 +93,17 @@ proc trim::code_steps {vdd codes hold edge} {
     }
     set sources {}
     for {set bit 0} {$bit < 6} {incr bit} {
-        set first [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]
-        set level $first
-        set wave [list 0 0]
+        set level [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]
+        set wave [list 0 $level]
         for {set k 1} {$k < [llength $codes]} {incr k} {
             set next [expr {([lindex $codes $k] >> $bit) & 1 ? $vdd : 0}]
             if {$next != $level} {
                 set start [expr {$k * $hold}]
-                lappend wave $start [expr {$level - $first}] [expr {$start + $edge}] [expr {$next - $first}]
+                lappend wave $start $level [expr {$start + $edge}] $next
                 set level $next
             }
         }
-        lappend sources "VTRIM$bit level$bit 0 $first" "VSTEP$bit trim$bit level$bit PWL($wave)"
+        lappend sources "VTRIM$bit trim$bit 0 PWL($wave)"
     }
     set count [llength $codes]
     set commands [list "tran [expr {$hold / 20}] [expr {$count * $hold}] 0 [expr {$hold / 20}]"]
