@@ -259,6 +259,202 @@ The per-corner figures of each run are in build/signoff/bgr300/spec/table.md aft
 
 The supply current rose from 9.3 to 11.5 uA at tt_27 and 3.6 V with this start-up. An operating point at that corner puts 1.4 uA in the comparator's tail, whose stack is four stages long so that the comparator answers within a few microseconds of the power-on hold, 1.0 uA in the keep-alive stack, which runs into group C of bias_n once the core is up, and 0.5 uA in replica_n's feed. With a two-stage stack the tail took 2.8 uA and the start-up settled no faster.
 
+Figures after extraction
+------------------------
+
+From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the commit that moved the untrimmed points at 3.0 and 3.6 V into the trim bench's second run,, every row judged on the extracted netlist, beside the schematic's figures of the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - untrimmed_sigma_3v0, untrimmed_sigma_3v6
+     - at most 4 mV
+     - 2.30 mV
+     - 2.74 mV over 40 samples at tt_27
+   * - trimmed_error
+     - -1 to 1 mV
+     - 0.54 mV
+     - -0.63 mV at tt_27 sample 8
+   * - trimmed_error_corners
+     - -1 to 1 mV
+     - -0.44 mV
+     - -0.44 mV at ff_27
+   * - untrimmed_accuracy
+     - 290 to 310 mV
+     - 301.07 to 301.76 mV
+     - 301.07 to 301.76 mV
+   * - tc_box
+     - at most 60 ppm/C
+     - 37.7 ppm/C
+     - 48.7 ppm/C at ff_27 and 3.0 V
+   * - line_regulation
+     - at most 1 mV
+     - 0.093 mV
+     - 0.093 mV at ff_125 and 3.0 V
+   * - supply_current_typical
+     - at most 20 uA
+     - 11.5 uA
+     - 11.5 uA at tt_27 and 3.6 V
+   * - supply_current_worst
+     - at most 30 uA
+     - 12.2 uA
+     - 12.2 uA at fs_m40 and 3.6 V
+   * - startup_settle
+     - at most 50 us
+     - 38.0 us
+     - 53.2 us at tt_m40, 3.6 V, 1 us ramp, missed at 4 of 60 points
+   * - startup_not_stuck
+     - at least 250 mV
+     - 299.4 mV
+     - 299.0 mV at sf_125
+   * - startup_settle_mismatch
+     - at most 50 us
+     - 33.9 us
+     - 52.1 us at ss_m40 sample 20, missed on 3 of 40
+   * - startup_not_stuck_mismatch
+     - at least 250 mV
+     - 295.7 mV
+     - 295.1 mV at tt_m40 sample 19
+   * - startup_settle_mismatch_1m (own)
+     - at most 50 us
+     - 5 us
+     - 5.6 us at tt_m40 sample 12
+   * - trim_bit_weight
+     - at most 0.5 LSB
+     - 0.0089 LSB
+     - 0.0099 LSB at ss_27
+   * - trim_dnl_low, trim_dnl_high
+     - -0.5 to 0.5 LSB
+     - -0.002 and 0.0007 LSB
+     - -0.0033 and 0.0015 LSB at ff_27
+   * - loop_phase_margin (own)
+     - at least 45 degrees
+     - 83.1 degrees
+     - 80.8 degrees at ss_m40 and 3.0 V
+   * - loop_gain (own, stretch)
+     - at least 80 dB
+     - 53.9 dB, missed
+     - 53.9 dB at ff_125 and 3.0 V, missed
+   * - dc_vref, dc_core_current (own)
+     - 280 to 320 mV, at least 1.5 uA
+     - met
+     - 298.95 to 301.81 mV, 1.996 uA
+   * - dc_cs_headroom, dc_load_headroom (own)
+     - at least 0 mV
+     - 285 and 213 mV
+     - 285 and 213 mV
+   * - release_point (own)
+     - at least 50 %
+     - 69.4 %
+     - 73.0 % at tt_m40 and 3.0 V
+   * - psrr_1k (stretch)
+     - at least 50 dB
+     - 33.4 dB, missed
+     - 32.4 dB at sf_125 and 3.0 V, missed
+   * - noise_01_10 (stretch)
+     - at most 10 uV rms
+     - 51.3 uV rms, missed
+     - 51.3 uV rms at sf_m40 and 3.6 V, missed
+   * - area (stretch)
+     - at most 40,000 um2
+     - none
+     - 315,240 um2, missed
+
+What moved, and why
+~~~~~~~~~~~~~~~~~~~
+
+A figure that moved by more than a tenth of its margin between the schematic and the extraction has its cause here. We found each cause by editing a copy of the extracted netlist of one run and running its deck again by hand.
+
+- tc_box, 37.7 to 48.7 ppm/C. The extraction gives every device its drain and source areas, which the cells' subcircuits leave out, and at 125 C the junction leakage of the trim tree's diffusions on the taps and on vref pulls vref down by 1.9 mV at ff_27 and 3.0 V. With the tree's areas removed from the extracted netlist, vref at 125 C comes back to 301.0 mV, the schematic's figure. Wiring capacitance plays no part in a dc sweep.
+- startup_settle, 38.0 to 53.2 us, missed, and startup_settle_mismatch, 33.9 to 52.1 us, missed. On the 1 us ramp the comparator raises start about 10 us after the ramp, the injection drives vref to about 490 mV, and on the undershoot that follows vref falls to about 73 % of its running value, where the comparator engages a second time. The core then settles near 55 us. At ff_m40 and 3.6 V the extracted netlist settles at 53.7 us in a scratch run, at 42.2 us with every wiring capacitor removed, and at 49.5 us with only those on gate and x removed. Each group of nets we took out moved it by 1 to 4 us, and taking out the start-up nets' capacitors made it slower, 62.5 us, so no single net carries the delay. The attempts we made on that netlist are below.
+- loop_phase_margin, 83.1 to 80.8 degrees at ss_m40 and 3.0 V, and 78.4 degrees on the first layout, before replica_n and por_clamp moved beside the amplifier and took 62 fF off x. The wiring on gate and x does it, 788 and 638 fF of which 382 fF lies between the two. The loop bench on that netlist reads 88.3 degrees without the capacitors on those two nets and 83.6 degrees without any wiring capacitor.
+- untrimmed_sigma, 2.30 to 2.74 mV, and trimmed_error, 0.54 to -0.63 mV. The mismatch draw of a sample depends on the order of the devices in the netlist, and the extracted netlist numbers them anew. The first layout, before replica_n and por_clamp moved beside the amplifier, read 2.30 mV on its 40 samples, the schematic's figure to 0.03 %, yet its sample 37 read 304.28 mV untrimmed against 300.00 mV on the schematic. Moving two cells renumbered the devices again and gave 2.74 mV. The 40 samples are thus another draw each time, and the sample sigma of 40 draws spreads by about 11 % on its own.
+- release_point, 69.4 to 72.4 %. Run by hand at ss_m40 and 3.6 V, the schematic now reads 77.4 % and the extracted netlist 76.2 %, and 77.2 % with its wiring capacitors removed. The earlier 69.4 % came from the schematic under the sparse solver, before signoff ran every simulation with KLU, so most of the move is the bench's sensitivity to the step in Q1's current where the injection switches off (tests/misses, release.kit.release_pct), not the layout.
+
+The other rows moved by less than a tenth of their margin.
+
+Start-up attempts after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt edited the extracted netlist of ff_m40, 3.6 V and the 1 us ramp, where the run read 53.7 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settle, us
+   * - none
+     - 53.7
+   * - every wiring capacitor removed
+     - 42.2
+   * - Miller capacitor 10 units smaller
+     - 89.2
+   * - Miller capacitor 15 units smaller
+     - stuck at 381 mV
+   * - Miller capacitor 6 units larger
+     - 54.5
+   * - comparator tail of three stages, then two
+     - 52.5, 51.7
+   * - injection of six stages, then four
+     - 56.2, 55.2
+
+None reaches 50 us with margin. What is left is the second engagement on the undershoot, which needs either an engage point below the undershoot or less overshoot. The first would have to stay above the partial-current states that the release row guards. This stays open in signoff/pending.
+
+Run time
+~~~~~~~~
+
+``signoff run`` on the present layout took 68.1 CPU minutes (3,972 s user and 115 s system, from ``/usr/bin/time``) and 9.8 minutes on this machine's 8 cores. The benches' share, summed from each run folder's file times while 8 runs shared the cores, which reads about 1.05 times their CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+     - Slowest run, s
+   * - startup
+     - 140
+     - 25.1
+     - 16.9
+   * - trim
+     - 45
+     - 21.3
+     - 56.6
+   * - dc
+     - 30
+     - 6.8
+     - 17.8
+   * - tc
+     - 10
+     - 5.2
+     - 35.4
+   * - trimdnl
+     - 5
+     - 5.1
+     - 70.4
+   * - loop
+     - 30
+     - 3.7
+     - 10.7
+   * - release
+     - 4
+     - 1.8
+     - 32.3
+
+The first run with the layout took 98 CPU minutes. Three changes brought it under the 80 minutes of the budget, none of them a row, a corner or a sample:
+
+- Every ngspice run reads the netlist in about 10 s, its kit models and 2,500 devices, and under signoff's HSPICE compatibility mode every op and every point of a dc sweep solves from scratch, in 1,200 to 2,000 Newton iterations. trimdnl's 64-code dc sweep took 4 CPU minutes a corner. It now reads the 64 codes from one transient with a 40 us hold a code, 12 time constants of vref. At tt_27 its values lie within 0.7 uV of the sweep's, and tests/sweep.test holds a stand-in of the string and tree to 2 uV against one op per code.
+- The trim bench read eleven ops in its first run. It now reads the untrimmed op and then codes 32, 0, 63 and each bit flipped from one transient in the same deck, and the untrimmed points at 3.0 and 3.6 V in the second run. Sample 37 at tt_27 gives the same untrimmed output, code and trimmed error as before and a bit-weight error of 0.1254 against 0.1234 LSB, in 22 s against 49 s.
+- Every simulation runs on KLU, which took 14 % off a start-up run. The dc bench goes back to the sparse solver, since the kit's noise analysis does not run under KLU.
+
+The no_startup fault's 60 start-up runs, 10 CPU minutes, are out with the fault.
+
+The bench minutes are about three times each bench's slowest run on a quiet machine, from single runs of the extracted netlist.
+
 Monte Carlo
 -----------
 
@@ -363,5 +559,7 @@ These figures are from the degeneration alone, before the present start-up and c
 Open items
 ----------
 
+- startup_settle and startup_settle_mismatch are missed after extraction, at 53.2 and 52.1 us against 50 us, on the 1 us ramp. The section on what moved gives the cause and the attempts.
 - loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.093 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
-- The supply rejection at 1 kHz (33 to 36 dB) and the noise (19 to 51 uV rms) miss their stretch rows.
+- The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 315,240 um2.
+- The no_startup fault is out until it is planted in the layout, since after extraction a patch of the schematic alone cannot be caught.
