@@ -84,7 +84,7 @@ bgr/bgr300.spice is the schematic of the reference, built only from the subcircu
 - On a fast supply ramp the power-on hold (por_cap, por_diode, the two inverters, por_hold_p and por_clamp) holds the mirror gate at vdd and the first stage's output at replica_n.
 - The output string string_low and string_trim carries a quarter of a core branch, and trim_tree puts the selected tap on vref.
 
-The start-up compares a tap of R1a with the bottom tap of the output string, so it holds until Q1 carries most of its running share of the branch. doc/bgr300.rst gives the circuit, its figures on the schematic and what is open.
+The start-up compares a tap of R1a with the bottom tap of the output string, so it holds until Q1 carries most of its running share of the branch. doc/bgr300.rst gives the circuit, the layout, its figures on the schematic and after extraction, and what is open.
 
 | Bench | Kind | Figures |
 |---|---|---|
