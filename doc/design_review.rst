@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of the design review's findings, of the review of the start-up and sigma amendment (findings 11 to 15), of the first schematic's fast-ramp cycle and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker, the bgr300 schematic with its dc, tc, startup, trim, trimdnl, loop and release benches, and the bgr300 layout are built. ``make test`` builds the cells and the layout, runs ``signoff run signoff/bgr300.toml`` on the extracted netlist with the unit_off_centroid and ring_segment_deleted faults, runs ``make check`` and runs our tests in tests/. Findings that need the layout are covered by a part still to come, named in the order of the architecture, Releases.
+This is the project's table of the design review's findings, of the review of the start-up and sigma amendment (findings 11 to 15), of the first schematic's fast-ramp cycle and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker, the bgr300 schematic with its dc, tc, startup, trim, trimdnl, loop and release benches, and the bgr300 layout are built. ``make test`` builds the cells and the layout, runs ``signoff run signoff/bgr300.toml`` on the extracted netlist with the five planted faults of the architecture, runs ``make check`` and runs our tests in tests/. Findings that need a part still to come name it in the order of the architecture, Releases.
 
 Findings of the design review
 -----------------------------
@@ -27,13 +27,13 @@ Findings of the design review
      - With 6 units in Q2 the untrimmed output falls by about 20 mV and the box TC rises to about 209 ppm/C. The trim's upward range absorbs the shift, so both trimmed-error rows pass and the sigma row does not move.
      - high
      - The locked row untrimmed_accuracy holds trim.untrimmed_mv within 290 to 310 mV at the five 27 C corners. The pnp_ratio_6 fault must fail tc_box and untrimmed_accuracy, as two entries. The trimmed-error rows are expected to pass under this fault, because the trim is not weakened to catch it.
-     - Today tests/build.test (build.ratio_fault.*) builds the BDB/BAB/BDB array in Magic and shows the same 5 x 5 footprint, the same pins and 6 active Q2 units. The pnp_ratio_6 fault entries come with the bgr300 layout and extraction, and the tc and trim benches they must fail come with the bgr300 schematic.
+     - Today tests/build.test (build.ratio_fault.*) builds the BDB/BAB/BDB array in Magic and shows the same 5 x 5 footprint, the same pins and 6 active Q2 units. The entries pnp_ratio_6_tc and pnp_ratio_6_untrimmed plant that dict in the bgr300 layout on every ``signoff run``. After extraction the fault reads 248 to 253 ppm/C on tc_box and 281.1 to 281.8 mV on untrimmed_accuracy, and the trim still brings every 27 C corner to within 0.47 mV (doc/bgr300.rst, Planted faults).
    * - 3
      - Zero current is a stable state for about half of the parts.
      - With equal branch currents the branch tops stay within 1 mV of each other below about 0.7 uA at 27 C and 1.0 uA at -40 C, which is less than the amplifier offset. With an offset of the wrong sign the core stayed at zero or at a partial current, and a start-up released on a node voltage cannot both hold at -40 C and let go at 125 C.
      - high
-     - The start-up branch senses a replica of Q1's emitter current and holds until each branch carries half its running current at -40 C. Two locked start-up rows run 20 mismatch samples at each of tt_m40 and ss_m40. The own rows dc.vref_mv and dc.core_ua make a DC solve on a false state fail. The no_startup fault is out until it is planted in the layout (signoff/pending). Case 1 of the second review below moves the release point.
-     - The start-up senses Q1's share of branch A against the output string and injects a limited current into branch A while the core is off, so the amplifier is driven the right way inside the dead zone whatever the sign of its offset. The locked start-up rows on 20 mismatch samples at tt_m40 and ss_m40 are met on the 1 us ramp, and own rows repeat them on the 1 ms ramp. v(a) - v(b) at the operating point is positive on 9 samples and negative on 11 at each corner. The dc bench's own rows dc_vref and dc_core_current hold every solve from scratch to 280 to 320 mV and at least 1.5 uA. The no_startup fault left the comparator and the injection out of the schematic and was caught on startup_not_stuck/schematic. After extraction a patch of the schematic alone cannot be caught, so the fault is out until it is planted in the layout (signoff/pending).
+     - The start-up branch senses a replica of Q1's emitter current and holds until each branch carries half its running current at -40 C. Two locked start-up rows run 20 mismatch samples at each of tt_m40 and ss_m40. The own rows dc.vref_mv and dc.core_ua make a DC solve on a false state fail. The planted fault no_startup must fail startup_not_stuck. Case 1 of the second review below moves the release point.
+     - The start-up senses Q1's share of branch A against the output string and injects a limited current into branch A while the core is off, so the amplifier is driven the right way inside the dead zone whatever the sign of its offset. The locked start-up rows on 20 mismatch samples at tt_m40 and ss_m40 are met on the 1 us ramp, and own rows repeat them on the 1 ms ramp. v(a) - v(b) at the operating point is positive on 9 samples and negative on 11 at each corner. The dc bench's own rows dc_vref and dc_core_current hold every solve from scratch to 280 to 320 mV and at least 1.5 uA. The no_startup fault leaves the comparator, its inverter and the injection out of schematic and layout, and on every ``signoff run`` it holds 35 of the 60 corner points of startup_not_stuck under 250 mV after extraction, every point on the 1 us ramp among them.
    * - 4
      - The settle figure measured nothing or went negative.
      - On the 1 ms ramp vref enters its band before the ramp ends, so a time counted from the ramp end came out at -537 us. A monotonic rise never leaves the band, so the measure failed and voided the run.
@@ -63,7 +63,7 @@ Findings of the design review
      - The short merges taps 32 and 33, so bit 0's own shift is 0. A ratio against it is a domain error in Tcl, a crash rather than a caught fault.
      - low
      - The LSB is always the 64-code span, (V63 - V0) / 63. The fault then gives an error of 1.0 LSB on bit 0 and 0.52 to 0.98 LSB on the other bits.
-     - tcl/trim/figures.tcl takes the LSB from the 64-code span, and tests/trim.test merges codes 32 and 33 (trim.weight.tap_short) and reads an error of 1.0 LSB on bit 0 with no crash. The trim bench that prints trim.weight_err_lsb comes with the bgr300 schematic, and the trim_tap_short fault, which must fail spec:trim_bit_weight and lvs, with the bgr300 layout and extraction.
+     - tcl/trim/figures.tcl takes the LSB from the 64-code span, and tests/trim.test merges codes 32 and 33 (trim.weight.tap_short) and reads an error of 1.0 LSB on bit 0 with no crash. The trim_tap_short fault paints a metal3 bar across the legs of taps t32 and t33 in the layout. On every ``signoff run`` it fails LVS of bgr300 and reads 0.995 to 1.002 LSB on trim_bit_weight after extraction, with no crash.
    * - 9
      - The planned benches did not fit CI's 60 minutes on 2 cores.
      - On a stand-in core the planned rows needed about 93 CPU minutes, or 47 minutes on 2 cores, for simulation alone.
