@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH ?= tclsh
+PYTHON ?= /usr/bin/python3
 SAMPLES ?= 40
 RUNS ?= 300
 JOBS ?= $(shell nproc)
@@ -68,14 +69,18 @@ test: signoff
 sigma: cells
 	SIGMA_SAMPLES=$(SAMPLES) $(TCLSH) benches/sigma.tcl
 
-# signoff sim exits 1 whenever a row is missed, as the sigma rows are now, so the report stands
-# on values.csv alone, which must hold every sample
-mc: cells
+# The untrimmed and trimmed rows on RUNS samples of the extracted netlist. signoff sim exits 1
+# whenever a row is missed, so the report stands on values.csv and the samples' own logs, which
+# must hold every sample.
+RUN = make mc RUNS=$(RUNS) at commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+mc: layout
 	rm -rf build/mc
 	@mkdir -p build/mc
-	{ signoff sim signoff/bgr300.toml trim --corner tt_27 --schematic --samples $(RUNS) -j $(JOBS) --out build/mc/signoff; \
+	{ signoff sim signoff/bgr300.toml trim --corner tt_27 --samples $(RUNS) -j $(JOBS) --out build/mc/signoff; \
 		echo "signoff sim exit status $$?"; } 2>&1 | tee build/mc/sim.txt
-	$(TCLSH) benches/mc.tcl build/mc/signoff/spec/values.csv $(RUNS) build/mc/report.txt
+	$(TCLSH) benches/mc.tcl build/mc/signoff/spec $(RUNS) "$(RUN)" build/mc
+	$(PYTHON) benches/histogram.py build/mc/untrimmed.csv build/mc/untrimmed.png "$(RUN)" > build/mc/histogram.txt
 
 # FULL SWEEPS
 # The benches at every corner over the whole supply range and, for the start-up, ramps from 1 us

@@ -179,7 +179,7 @@ The comparator has no hysteresis of its own beyond what the injection gives it, 
 
 The release is a share of the running Q1 current, read from net voltages with the nominal unit, and it leaves out the injection's own current, which flows while start is high. The release and the engage point are thus read under different injection, and at ss_m40 and 3.6 V the engage point reads above the release. At -40 C, where the branch tops stay within a millivolt below about half the running current, the comparator lets go between 69 and 79 %. At 125 C the dead zone ends below a quarter of the running current, so 35 % is enough.
 
-On the 1 ms ramp the settle figure reads 4 to 9 us in ``signoff run``, whose output step is 2 us, rather than 0. While the supply rises at 3 mV/us the mirror gate follows it, and the displacement current of the gate's capacitance has to come through cs_n, so it shows as an amplifier offset and holds vref about 8 mV high until the ramp ends (tt_27, 3.0 V, in a scratch deck of the startup bench at a 0.5 us step). vref then falls into its band within about 7 us.
+On the 1 ms ramp the settle figure reads 3 to 7 us in ``signoff run``, whose step limit on that ramp is 10 us, rather than 0. While the supply rises at 3 mV/us the mirror gate follows it, and the displacement current of the gate's capacitance has to come through cs_n, so it shows as an amplifier offset and holds vref about 8 mV high until the ramp ends (tt_27, 3.0 V, in a scratch deck of the startup bench at a 0.5 us step). vref then falls into its band within about 7 us.
 
 The amplifier's input offset at the operating point, read as v(a) - v(b) on the 20 locked mismatch samples at 3.0 V, is positive on 9 and negative on 11 at tt_m40, and the same at ss_m40. Both signs start on both ramps.
 
@@ -262,7 +262,7 @@ The supply current rose from 9.3 to 11.5 uA at tt_27 and 3.6 V with this start-u
 Figures after extraction
 ------------------------
 
-From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the commit that moved the untrimmed points at 3.0 and 3.6 V into the trim bench's second run,, every row judged on the extracted netlist, beside the schematic's figures of the table above:
+From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the commit that moved the untrimmed points at 3.0 and 3.6 V into the trim bench's second run, every row judged on the extracted netlist, beside the schematic's figures of the table above:
 
 .. list-table::
    :header-rows: 1
@@ -403,6 +403,63 @@ Each attempt edited the extracted netlist of ff_m40, 3.6 V and the 1 us ramp, wh
      - 56.2, 55.2
 
 None reaches 50 us with margin. What is left is the second engagement on the undershoot, which needs either an engage point below the undershoot or less overshoot. The first would have to stay above the partial-current states that the release row guards. This stays open in signoff/pending.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+``signoff run`` plants seven faults on every run, each from a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Each entry names the cheapest row that catches it, and signoff checks that the row passes without the fault. The figures are from the run of the commit that added the three faults below, on the extracted netlist of each faulted copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Patch
+     - Must fail
+     - Under the fault
+     - Without it
+   * - pnp_ratio_6_tc
+     - two Q2 units of pnp8_cc's dict become inner dummies, BDB/BAB/BDB, which changes schematic and layout together and keeps the footprint and pins
+     - spec:tc_box
+     - 248.4 to 253.2 ppm/C, 10 of 10 points over 60
+     - 46.7 to 48.7 ppm/C
+   * - pnp_ratio_6_untrimmed
+     - the same
+     - spec:untrimmed_accuracy
+     - 281.1 to 281.8 mV, 5 of 5 corners under 290
+     - 301.1 to 301.8 mV
+   * - trim_tap_short_lvs
+     - the assembly paints a metal3 bar across the legs of taps t32 and t33, in the layout only
+     - lvs:bgr300
+     - t32 and t33 are one net, 75 resistors against 76
+     - matched
+   * - trim_tap_short_weight
+     - the same
+     - spec:trim_bit_weight
+     - 0.995 to 1.002 LSB, 5 of 5 corners over 0.5
+     - 0.008 to 0.010 LSB
+   * - no_startup
+     - the comparator, its inverter and the injection left out of schematic and floorplan, startb pulled high by startup_p alone
+     - spec:startup_not_stuck
+     - 0.43 mV at ss_m40, 3.0 V and the 1 us ramp, 35 of 60 points under 250 mV
+     - 298.95 mV at worst
+   * - unit_off_centroid
+     - the placement code moves one Q2 unit after the dict check
+     - ``make check``, FAIL pnp8_cc centroid
+     - caught
+     - passes
+   * - ring_segment_deleted
+     - one side of ring_p's P+ ring left out
+     - ``make check``, FAIL ring_p ring
+     - caught
+     - passes
+
+The trim bench's figures under each fault, read from the faulted copies' run folders:
+
+- Under pnp_ratio_6 the trim picks code 54 at every 27 C corner and the trimmed error reads 0.10 to 0.47 mV, inside the +/-1 mV of trimmed_error_corners, as the architecture expects. The trim takes the 20 mV that the ratio loses, so only the untrimmed and TC rows catch the fault. On the 40 mismatch samples at tt_27, in a ``signoff sim`` of the trim bench on a patched copy, trimmed_error reads -0.53 to 0.46 mV and the untrimmed sigma 2.76 mV, so the sigma rows do not catch it either.
+- Under trim_tap_short code 33 gives the output of code 32, so bit 0 has no shift of its own, and the LSB from the 64-code span keeps the figure finite. The trimmed error then reads 1.12 to 1.81 mV at the 27 C corners, since the pick takes bit 0 at its binary weight.
+- Without the start-up every point on the 1 us ramp stays near zero, at 0.43 to 1.58 mV, while 25 of the 30 points on the 1 ms ramp start on their own. The five that stay are at 3.0 V, four of them at -40 C and the fifth at ss_27.
+
+The faulted copies' benches, summed from their run folders' file times while they shared the cores with the main run, took 12.9 minutes for no_startup's 60 start-up runs, 4.1 for the tc bench under pnp_ratio_6 and 4.1 and 4.0 for the trim bench at five corners under pnp_ratio_6 and trim_tap_short. The faulted copies' builds, extractions and the two LVS runs of every cell add about 2 minutes.
 
 Run time
 ~~~~~~~~
@@ -562,4 +619,3 @@ Open items
 - startup_settle and startup_settle_mismatch are missed after extraction, at 53.2 and 52.1 us against 50 us, on the 1 us ramp. The section on what moved gives the cause and the attempts.
 - loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.093 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
 - The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 315,240 um2.
-- The no_startup fault is out until it is planted in the layout, since after extraction a patch of the schematic alone cannot be caught.

@@ -138,20 +138,126 @@ proc mc::outside {values low high} {
     return $count
 }
 
-proc mc::report {path samples} {
+# Figures that the trim bench printed in one sample's run, every line NAME = VALUE
+proc mc::bench_figures {path} {
+    variable number
+    if {![file readable $path]} {
+        error "$path: cannot read the bench's output"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([a-z0-9_]+) = (\S+)$} [string trim $line] -> name value]} {
+            error "$path: '$line' is not NAME = VALUE"
+        }
+        if {[dict exists $figures $name]} {
+            error "$path: $name printed twice"
+        }
+        if {![regexp $number $value]} {
+            error "$path: $name is '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# One bench figure of every sample, in sample order, from signoff's run folders
+proc mc::logged {logs name samples} {
+    set values {}
+    for {set sample 1} {$sample <= $samples} {incr sample} {
+        set path [file join $logs tt_27_sample_$sample command.log]
+        set figures [bench_figures $path]
+        if {![dict exists $figures $name]} {
+            error "$path: no $name"
+        }
+        lappend values [dict get $figures $name]
+    }
+    return $values
+}
+
+proc mc::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Sample deviation, over N - 1, as signoff takes it
+proc mc::deviation {values} {
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ([llength $values] - 1))}]
+}
+
+# One netlist for every row, named as the report names it
+proc mc::netlist {rows} {
+    set kinds [lsort -unique [lmap row $rows {dict get $row netlist}]]
+    if {[llength $kinds] != 1} {
+        error "the rows come from the netlists [join $kinds {, }], not from one"
+    }
+    switch -- [lindex $kinds 0] {
+        layout { return "the extracted netlist" }
+        schematic { return "the schematic" }
+        default { error "netlist '[lindex $kinds 0]' is neither layout nor schematic" }
+    }
+}
+
+# Untrimmed output at 3.3 V of every sample, as the histogram reads it
+proc mc::untrimmed_table {logs samples} {
+    set lines [list sample,untrimmed_mv]
+    set sample 0
+    foreach value [logged $logs untrimmed_mv $samples] {
+        lappend lines "[incr sample],$value"
+    }
+    return [join $lines \n]\n
+}
+
+# The sample logs must give signoff's sigma at 3.0 V to 0.1 %, so that the histogram and the rows
+# come from the same run
+proc mc::report {path logs samples run} {
     if {![string is integer -strict $samples] || $samples < 2} {
         error "RUNS is '$samples', not a whole number of 2 or more"
     }
     set rows [read_values $path]
+    set netlist [netlist $rows]
     set sigma_3v0 [sigma $rows untrimmed_sigma_3v0 $samples]
     set sigma_3v6 [sigma $rows untrimmed_sigma_3v6 $samples]
     set errors [samples $rows trimmed_error $samples]
+    set logged_3v0 [deviation [logged $logs untrimmed_3v0_mv $samples]]
+    if {abs($logged_3v0 - $sigma_3v0) > 1e-3 * $sigma_3v0} {
+        error "the sample logs give a sigma of [format %.4f $logged_3v0] mV at 3.0 V, and signoff's row [format %.4f $sigma_3v0] mV"
+    }
+    set untrimmed [logged $logs untrimmed_mv $samples]
     lassign [worst $errors] worst at
     set lines [list \
+        "Trim bench at tt_27 on $samples mismatch samples of $netlist, from signoff sim" \
+        "Run: $run" \
+        "" \
         [format "%-46s %10s  %s" figure value unit] \
         [format "%-46s %10.4f  %s" "sigma of trim.untrimmed_3v0_mv" $sigma_3v0 mV] \
         [format "%-46s %10.4f  %s" "sigma of trim.untrimmed_3v6_mv" $sigma_3v6 mV] \
+        [format "%-46s %10.4f  %s" "mean of trim.untrimmed_mv" [mean $untrimmed] mV] \
+        [format "%-46s %10.4f  %s" "sigma of trim.untrimmed_mv" [deviation $untrimmed] mV] \
         [format "%-46s %10.4f  %s" "worst trim.error_mv (sample $at)" $worst mV] \
-        [format "%-46s %10d  %s" "samples with trim.error_mv outside +/-1 mV" [outside $errors -1.0 1.0] "of $samples"]]
+        [format "%-46s %10d  %s" "samples with trim.error_mv outside +/-1 mV" [outside $errors -1.0 1.0] "of $samples"] \
+        "" \
+        "Missed samples, trim.error_mv outside +/-1 mV:"]
+    set sample 0
+    set missed 0
+    foreach error $errors {
+        incr sample
+        if {$error < -1.0 || $error > 1.0} {
+            lappend lines [format "  sample %d: %.4f mV" $sample $error]
+            incr missed
+        }
+    }
+    if {$missed == 0} {
+        lappend lines "  none"
+    }
     return [join $lines \n]\n
 }

@@ -14,12 +14,12 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | `make test` | runs `signoff run signoff/bgr300.toml`, `make check` and our own tests, and fails when any of them fails |
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
-| `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt |
+| `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples of the extracted netlist (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt and the histogram of the untrimmed output, build/mc/untrimmed.png |
 | `make wiring` | extracts the layout with `signoff extract` and writes build/wiring/report.txt, the wiring capacitance of gate, x, vref, a and b with their largest partners, vref against its settle budget and a against b, and exits 1 when vref misses the budget |
 
 `make sigma` runs benches/sigma.tcl, one ngspice run a core at once. For each group it points the group's cells at renamed copies of the kit's device subcircuits, made at run time from the kit's tt_mm section with the mismatch switch fixed on, and runs the operating point with the kit's own switch off. The groups are a table at the top of the bench, one line a group, and a line of `*` takes every cell no other line names. The bench fails unless a pass with every group on copies repeats the kit's own vref on every seed to 1 uV. It also gives the largest residual between the all-on shift from the nominal vref and the sum of the groups' shifts. A residual near the size of a group's shift would mean that a group on copies does not see the draws it sees in the kit's run.
 
-`make mc` reads the sigma rows of the untrimmed output at 3.0 and 3.6 V and the trimmed error of every sample from the spec/values.csv that `signoff sim` leaves, and reports the two sigmas, the worst trimmed error and the number of samples outside +/-1 mV. `signoff sim` exits 1 whenever a row is missed, so the report stands on values.csv alone, which must hold every sample, and signoff's own output is kept in build/mc/sim.txt.
+`make mc` reads the sigma rows of the untrimmed output at 3.0 and 3.6 V and the trimmed error of every sample from the spec/values.csv that `signoff sim` leaves, and each sample's untrimmed output from the trim bench's own lines in that sample's run folder. It reports the two sigmas, the mean and sigma of the untrimmed output at 3.3 V, the worst trimmed error, the number of samples outside +/-1 mV and each of them by number, and names the run by its commit. The report refuses a run whose sample logs give a sigma at 3.0 V more than 0.1 % from signoff's row, a missing or garbled sample, and rows from more than one netlist. `signoff sim` exits 1 whenever a row is missed, so the report stands on those files, which must hold every sample, and signoff's own output is kept in build/mc/sim.txt. benches/histogram.py draws the histogram in 1 mV bins with Debian's matplotlib under /usr/bin/python3 (PYTHON), and prints each bin's count to build/mc/histogram.txt.
 
 `signoff` is a tool the project needs. It runs the kit's DRC, LVS through Magic and netgen, extraction and the benches, and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed stands in `signoff/pending`.
 
@@ -164,6 +164,6 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 
 A cell with no device reports the centroid and dummies as not applicable. A cell with device layers but no extracted device fails.
 
-The planted faults unit_off_centroid and ring_segment_deleted are patches in tests/faults/, and `signoff run` plants both on every run.
+The planted faults are patches in tests/faults/, and `signoff run` plants all of them on every run. unit_off_centroid and ring_segment_deleted are caught by `make check`. pnp_ratio_6, trim_tap_short and no_startup are planted in the bgr300 layout and caught after extraction (doc/bgr300.rst, Planted faults).
 
 The locked limits are copied by `make lock`, which also runs `signoff lock`. CI never copies them.
