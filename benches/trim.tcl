@@ -46,3 +46,10 @@ puts "untrimmed_3v6_mv = [format %.4f $v32_3v6]"
 puts "code = $code"
 puts "error_mv = [format %.4f [trim::larger_error [expr {$t3v0 - 300.0}] [expr {$t3v6 - 300.0}]]]"
 puts "weight_err_lsb = [format %.4f $weight]"
+
+# Each bit's own shift from code 32 within the transient, for the independent bench to compare
+set bit 0
+foreach flip $stepped_flips {
+    puts "shift${bit}_mv = [format %.5f [expr {$flip - $c32}]]"
+    incr bit
+}
