@@ -15,7 +15,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
-.PHONY: all cells layout test extracted wiring unit signoff check sigma mc sweeps lock clean
+.PHONY: all cells layout test extracted wiring independent unit signoff check sigma mc sweeps crossings lock clean
 
 all: layout
 
@@ -59,9 +59,15 @@ check: cells
 		grep -q '^check: ' build/log/check.txt || { tail -n 5 build/log/check.txt; exit 1; }; \
 		exit $$status
 
+# The independent benches at tt_27 and at the worst TC corner of the last signoff run, through
+# signoff sim, against the trim and tc benches of that run
+independent:
+	$(TCLSH) benches/crosscheck.tcl build/signoff/bgr300 build/independent $(JOBS)
+
 test: signoff
 	$(MAKE) check
 	$(MAKE) wiring
+	$(MAKE) independent
 	$(MAKE) unit
 
 # STUDIES
@@ -99,6 +105,28 @@ sweeps: cells
 			echo "signoff sim exit status $$?"; } > build/sweeps/$$bench.txt 2>&1; \
 		test -s build/sweeps/$$bench/spec/values.csv || { tail -n 5 build/sweeps/$$bench.txt; exit 1; }; \
 	done
+
+# CROSSINGS
+# The start-up bench on the fast ramp, and the dc and trim benches, once at each crossing of the
+# ranges, outside CI. The dc bench never reads {ramp}, so the start-up bench runs on its own.
+CROSSINGS := ss_m40 ff_125 sf_m40 sf_125 fs_m40 fs_125 ff_rc_high_m40 ff_rc_high_27 ff_rc_high_125 \
+	ss_rc_low_m40 ss_rc_low_27 ss_rc_low_125
+
+crossings: layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for run in "dc dc trim" "startup startup --at ramp=1u"; do \
+			set -- $$run; part=$$1; shift; \
+			{ signoff sim signoff/crossings.toml "$$@" --corner $$corner --samples 0 --at vdd=3.0,3.6 \
+				-j $(JOBS) --out build/crossings/$$corner/$$part; \
+				echo "signoff sim exit status $$?"; } > build/crossings/$$corner.$$part.txt 2>&1; \
+			test -s build/crossings/$$corner/$$part/spec/values.csv \
+				|| { tail -n 5 build/crossings/$$corner.$$part.txt; exit 1; }; \
+		done; \
+	done
+	$(TCLSH) benches/crossings.tcl build/crossings "$(CROSSINGS)" > build/crossings/table.rst
+	@echo "crossings: table in build/crossings/table.rst"
 
 # The locked limits are copied in by hand and compared by `signoff lock`; CI never copies them.
 lock:

@@ -11,10 +11,12 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE), then the bgr300 layout into build/mag/bgr300.mag with its GDS and LEF |
 | `make layout` | builds the bgr300 layout alone, from bgr/floorplan.txt by bgr/layout.tcl |
 | `make check` | runs the invariant checker on every built cell |
-| `make test` | runs `signoff run signoff/bgr300.toml`, `make check` and our own tests, and fails when any of them fails |
+| `make test` | runs `signoff run signoff/bgr300.toml`, `make check`, `make wiring`, `make independent` and our own tests, and fails when any of them fails |
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
 | `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples of the extracted netlist (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt and the histogram of the untrimmed output, build/mc/untrimmed.png |
+| `make independent` | runs trimx and tcx through `signoff sim` at tt_27 and at the worst TC corner of the last `signoff run`, at 3.0 and 3.6 V, and holds each bit shift within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's; writes build/independent/report.txt and exits 1 on a disagreement |
+| `make crossings` | runs the dc, trim and fast-ramp start-up benches through `signoff sim` at each crossing of doc/crossings.rst, from signoff/crossings.toml, and writes the table to build/crossings/table.rst |
 | `make wiring` | extracts the layout with `signoff extract` and writes build/wiring/report.txt, the wiring capacitance of gate, x, vref, a and b with their largest partners, vref against its settle budget and a against b, and exits 1 when vref misses the budget |
 
 `make sigma` runs benches/sigma.tcl, one ngspice run a core at once. For each group it points the group's cells at renamed copies of the kit's device subcircuits, made at run time from the kit's tt_mm section with the mismatch switch fixed on, and runs the operating point with the kit's own switch off. The groups are a table at the top of the bench, one line a group, and a line of `*` takes every cell no other line names. The bench fails unless a pass with every group on copies repeats the kit's own vref on every seed to 1 uV. It also gives the largest residual between the all-on shift from the nominal vref and the sum of the groups' shifts. A residual near the size of a group's shift would mean that a group on copies does not see the draws it sees in the kit's run.
@@ -89,11 +91,13 @@ The start-up compares a tap of R1a with the bottom tap of the output string, so 
 | Bench | Kind | Figures |
 |---|---|---|
 | dc | benches/dc.sp | vref_mv, idd_ua, core_ua, cs_margin_mv and load_margin_mv (second-stage headroom), line_mv, psrr_db_1k, noise_uvrms (tap t32 with the tree's thermal noise), noise_vref_uvrms (judged by no row), zout_kohm (output impedance at 1 Hz) |
-| tc | benches/tc.sp | box_ppm over -40 to 125 C at code 32 |
+| tc | benches/tc.sp, operating points 16.5 C apart, each started from the one before | box_ppm over -40 to 125 C at code 32 |
 | startup | benches/startup.sp with benches/startup_post.tcl | settle_us, final_mv |
-| trim | benches/trim.tcl, two ngspice runs around the routine of tcl/trim/pick.tcl, the first with the supply points as ops and codes 32, 0, 63 and each bit flipped from one transient | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb |
+| trim | benches/trim.tcl, two ngspice runs around the routine of tcl/trim/pick.tcl, the first with the supply points as ops and codes 32, 0, 63 and each bit flipped from one transient | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb, and shift0_mv to shift5_mv, each bit's own shift, judged by no row |
 | trimdnl | benches/trimdnl.tcl, all 64 codes from one transient with a 40 us hold a code | min_lsb, max_lsb |
 | loop | benches/loop.tcl, two ac runs on a copy of the netlist broken at the gate of cs_n (Middlebrook's double injection), with tcl/bench/loop.tcl | pm_deg (least over the unity crossings), gain_db (a minus b to the mirror gate at 0.1 Hz), and ugf_khz, crossings, stage1_db and stage2_db, judged by no row |
+| trimx | benches/trimx.tcl with tcl/crosscheck, one deck and one op from scratch for code 32 and for each single flip, sharing no code with the trim bench | code32_mv and shift0_mv to shift5_mv, judged by no row |
+| tcx | benches/tcx.tcl with tcl/crosscheck, one deck and one op from scratch at each of -40, -15, 0, 27, 55, 85, 110 and 125 C | box_ppm and vref at each temperature, judged by no row |
 | release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua |
 
 Every row is judged on the netlist that signoff extracts from the layout. signoff/pending lists each row that is missed there, with its figure. The loop gain stands as a stretch row held by a goal, since the pending list takes no new spec rows.
