@@ -729,6 +729,14 @@ cd $mag_dir
 save bgr300
 cd $here
 gds write [file join $out gds bgr300.gds]
-lef write [file join $out lef bgr300.lef]
+# The LEF is a released view, committed as bgr/bgr300.lef, so its first line names its generator
+set lef_path [file join $out lef bgr300.lef]
+lef write $lef_path -hide
+set handle [open $lef_path r]
+set lef_text [read $handle]
+close $handle
+set handle [open $lef_path w]
+puts -nonewline $handle "# Written by bgr/layout.tcl from the bgr300 layout with lef write -hide\n$lef_text"
+close $handle
 puts "bgr300 layout: [format %.1f [expr {$block_width / double($unit)}]] x [format %.1f [expr {$block_height / double($unit)}]] um, [llength $legs] legs"
 quit -noprompt
