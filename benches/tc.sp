@@ -41,6 +41,10 @@ RSEED_START seed_start hold_start 1e12
 optran 1 1 1 0 0 0
 option temp = -40
 op
+* Each point is appended to tc_points.txt, for the datasheet's plot
+set appendwrite
+let celsius_now = -40
+wrdata tc_points.txt celsius_now v(vref)
 set first = $curplot
 let high = v(vref)
 let low = v(vref)
@@ -57,6 +61,8 @@ foreach celsius -23.5 -7 9.5 26 42.5 59 75.5 92 108.5 125
   end
   option temp = $celsius
   op
+  let celsius_now = $celsius
+  wrdata tc_points.txt celsius_now v(vref)
   set last = $curplot
   setplot $first
   let point = {$last}.v(vref)

@@ -15,7 +15,17 @@ proc bench_on_standin {bench standin names} {
     puts -nonewline $handle $deck
     close $handle
     set output [file join $folder $bench.$standin.out]
-    if {[catch {exec ngspice -b $path > $output 2> $output.err} message]} {
+    # The tc bench writes tc_points.txt where it runs, so ngspice runs in the test folder and
+    # takes the root's .spiceinit through SPICE_USERINIT_DIR
+    set here [pwd]
+    set saved [array get env SPICE_USERINIT_DIR]
+    set env(SPICE_USERINIT_DIR) $here
+    cd $folder
+    set code [catch {exec ngspice -b [file tail $path] > [file tail $output] 2> [file tail $output].err} message]
+    cd $here
+    unset env(SPICE_USERINIT_DIR)
+    array set env $saved
+    if {$code} {
         error "ngspice on $path failed: $message"
     }
     return [trim::read_values $output $names]

@@ -122,4 +122,4 @@ if {[catch {loop_bench standin_loop} values]} {
     test loop.bench.crossings [list set crossings] 1
     test loop.bench.gain_db [list near $gain 120.0 0.01] 1
 }
-test loop.bench.no_net {loop_bench standin_tc} {loop: net x is missing from bgr300} error
+test loop.bench.no_net {loop_bench standin_no_x} {loop: net x is missing from bgr300} error
