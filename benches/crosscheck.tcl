@@ -32,15 +32,15 @@ if {[catch {
         }
 
         # BIT SHIFTS
+        # trimx reads its codes at 3.3 V whatever the call's supply, so its run at 3.6 V repeats
+        # the one at 3.0 V and is not read
         set reference [crosscheck::logged_shifts [file join $run spec trim $corner command.log]]
-        foreach vdd {3.0 3.6} {
-            set independent [crosscheck::logged_shifts [file join $sim spec trimx ${corner}_vdd_$vdd command.log]]
-            foreach result [crosscheck::compare_shifts $reference $independent] {
-                lassign $result bit r x off agrees
-                lappend lines [format "%-8s %-8s %-12s %12.5f %12.5f %8.3f%%  %s" $corner 3.3 shift${bit}_mv \
-                    $r $x [expr {100 * $off}] [expr {$agrees ? "yes" : "NO"}]]
-                incr failed [expr {!$agrees}]
-            }
+        set independent [crosscheck::logged_shifts [file join $sim spec trimx ${corner}_vdd_3.0 command.log]]
+        foreach result [crosscheck::compare_shifts $reference $independent] {
+            lassign $result bit r x off agrees
+            lappend lines [format "%-8s %-8s %-12s %12.5f %12.5f %8.3f%%  %s" $corner 3.3 shift${bit}_mv \
+                $r $x [expr {100 * $off}] [expr {$agrees ? "yes" : "NO"}]]
+            incr failed [expr {!$agrees}]
         }
 
         # BOX TC
