@@ -15,7 +15,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
-.PHONY: all cells layout test extracted wiring independent unit signoff check sigma mc sweeps crossings lock clean
+.PHONY: all cells layout test extracted wiring independent model unit signoff check sigma mc datasheet sweeps crossings lock clean
 
 all: layout
 
@@ -64,10 +64,15 @@ check: cells
 independent:
 	$(TCLSH) benches/crosscheck.tcl build/signoff/bgr300 build/independent $(JOBS)
 
+# The Verilog model against the trimdnl bench's table at tt_27 of the last signoff run
+model:
+	$(TCLSH) benches/model.tcl build/signoff/bgr300 build/model
+
 test: signoff
 	$(MAKE) check
 	$(MAKE) wiring
 	$(MAKE) independent
+	$(MAKE) model
 	$(MAKE) unit
 
 # STUDIES
@@ -87,6 +92,12 @@ mc: layout
 		echo "signoff sim exit status $$?"; } 2>&1 | tee build/mc/sim.txt
 	$(TCLSH) benches/mc.tcl build/mc/signoff/spec $(RUNS) "$(RUN)" build/mc
 	$(PYTHON) benches/histogram.py build/mc/untrimmed.csv build/mc/untrimmed.png "$(RUN)" > build/mc/histogram.txt
+
+# The datasheet's plots and specification table from the last signoff run and the last make mc
+# run, written into doc/figures
+datasheet:
+	$(PYTHON) benches/datasheet.py build/signoff/bgr300 "signoff run at commit $(shell git describe --always --dirty)" \
+		build/mc/untrimmed.csv build/mc/report.txt doc/figures
 
 # FULL SWEEPS
 # The benches at every corner over the whole supply range and, for the start-up, ramps from 1 us

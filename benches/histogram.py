@@ -44,29 +44,33 @@ def histogram(values):
     return low, counts
 
 
-def main(arguments):
-    if len(arguments) != 3:
-        raise ValueError("usage: histogram.py UNTRIMMED_CSV PNG TITLE")
-    table, picture, title = arguments
-    values = read_values(table)
+def draw(values, picture, title):
     low, counts = histogram(values)
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    for index, count in enumerate(counts):
-        edge = low + index * WIDTH_MV
-        print(f"{edge:.1f} to {edge + WIDTH_MV:.1f} mV: {count}")
-
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     edges = [low + index * WIDTH_MV for index in range(len(counts))]
     axes.bar(edges, counts, width=WIDTH_MV, align="edge", color="#4a72a8", edgecolor="white")
     axes.axvline(mean, color="black", linewidth=1)
-    axes.set_xlabel("untrimmed vref at code 32 and 3.3 V (mV)")
+    axes.set_xlabel("untrimmed vref at code 32, 3.3 V and 27 C (mV)")
     axes.set_ylabel("samples")
     axes.set_title(title, fontsize=9)
     axes.text(0.02, 0.95, f"{len(values)} samples\nmean {mean:.2f} mV\nsigma {sigma:.2f} mV",
               transform=axes.transAxes, va="top", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture, dpi=100)
+    plt.close(figure)
+    return low, counts
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        raise ValueError("usage: histogram.py UNTRIMMED_CSV PNG TITLE")
+    table, picture, title = arguments
+    low, counts = draw(read_values(table), picture, title)
+    for index, count in enumerate(counts):
+        edge = low + index * WIDTH_MV
+        print(f"{edge:.1f} to {edge + WIDTH_MV:.1f} mV: {count}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,106 @@
+bgr300 datasheet
+================
+
+bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The block is 539.6 x 584.2 um and draws 10 to 12.2 uA over the corners.
+
+Release 1 is not cut yet. Every row below is judged on the netlist extracted from the layout, and the rows still missed stand in signoff/pending.
+
+Design
+------
+
+- The core is a PNP pair of 1 : 8 units in one common-centroid array, pnp8_cc, with the two branch resistors R1a and R1b and R2 in series with the eight units.
+- A cascoded PMOS mirror with source degeneration feeds both branches, the output branch and the amplifier's tail.
+- A two-stage amplifier, a PMOS pair with an NMOS mirror load and then an NMOS common source, drives the mirror gate, with a Miller capacitor of 30 MIM units.
+- The output branch carries a quarter of a core branch through a string of resistor units. A tree of transmission gates, switched by trim5 to trim0, puts one of its 64 taps on vref.
+- A start-up comparator holds an injection current into branch A until Q1 carries most of its running share, and a power-on hold keeps the mirror gate at vdd while a fast supply ramp rises.
+
+doc/bgr300.rst gives the circuit, the layout and the figures in full.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - power
+     - 3.0 to 3.6 V
+   * - vss
+     - ground
+     - the substrate, every P+ ring and the core's collectors
+   * - vref
+     - output
+     - the reference, 588 to 656 kOhm of source impedance at 1 Hz over the corners, for a load of 5 pF or less and no dc current
+   * - trim5 to trim0
+     - input
+     - the trim code, a bit set at vdd and clear at vss, trim5 the most significant; code 32 (100000) is the untrimmed output
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Checked by
+   * - schematic
+     - bgr/bgr300.spice
+     - LVS against the layout in ``signoff run``
+   * - layout
+     - build/mag/bgr300.mag, built by ``make layout``
+     - DRC, LVS and extraction in ``signoff run``
+   * - LEF
+     - bgr/bgr300.lef, written by bgr/layout.tcl
+     - the lef check and the rebuilt check of ``signoff run``, and the lef_not_rebuilt fault
+   * - xschem symbol
+     - bgr/bgr300.sym
+     - tests/views.test netlists it with the kit's xschemrc and compares the call with the schematic's ports
+   * - Verilog model
+     - bgr/bgr300.v
+     - ``make model`` holds its 64 codes within 0.1 LSB of the trimdnl bench's table at tt_27
+
+The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's order. The Verilog model takes vdd, vss and vref as real ports, as Icarus Verilog 13 does with ``-g2012``. It gives vref from the code with the untrimmed output and the LSB at tt_27, and puts vss on vref with a warning while vdd - vss is under 3.0 V or the code holds an unknown bit.
+
+Specification
+-------------
+
+SPEC_RUN
+
+.. include:: figures/spec_table.rst
+
+Trim procedure
+--------------
+
+The trim takes place once for each part, at 27 C and 3.3 V, so it keeps the part's own mismatch.
+
+1. Read vref at code 32, the untrimmed output.
+2. Read vref with each bit of code 32 flipped alone, six readings, and take each bit's shift from code 32.
+3. Predict each code's output as the untrimmed output plus the shifts of the bits it flips from code 32, and take the code whose prediction lies nearest 300 mV. tcl/trim/pick.tcl is this routine.
+4. Apply that code. The trimmed error is read at 3.0 and 3.6 V and the larger one counts.
+
+The trim bench runs the same steps on each corner and sample.
+
+Plots
+-----
+
+benches/datasheet.py draws these from the run folders of the signoff run that the specification names and from the last ``make mc``, and each plot's title names its run.
+
+.. figure:: figures/tc.png
+
+   vref at code 32 and 3.0 V over temperature at the five process corners, from the tc bench's operating points.
+
+.. figure:: figures/trim.png
+
+   vref over the 64 codes at 3.3 V and 27 C at the five process corners, from the trimdnl bench.
+
+.. figure:: figures/startup.png
+
+   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies and at the two cold corners where the start-up is slowest.
+
+.. figure:: figures/mc.png
+
+   The untrimmed output at tt_27 on 300 mismatch samples of the extracted netlist.

@@ -1,0 +1,1 @@
+X1 vdd vss vref trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] swapped

@@ -4,19 +4,21 @@ tamematch is a set of Magic 8.3 Tcl generators for matched layout primitives on 
 
 ## Set-up
 
-The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the sky130A kit under `$PDK_ROOT` and the `signoff` command on PATH.
+The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the sky130A kit under `$PDK_ROOT` and the `signoff` command on PATH. The views' tests need xschem and Icarus Verilog, and the plots Debian's matplotlib under /usr/bin/python3. `.ci/run` installs those three from Debian where they are missing.
 
 | Command | What it does |
 |---|---|
 | `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE), then the bgr300 layout into build/mag/bgr300.mag with its GDS and LEF |
 | `make layout` | builds the bgr300 layout alone, from bgr/floorplan.txt by bgr/layout.tcl |
 | `make check` | runs the invariant checker on every built cell |
-| `make test` | runs `signoff run signoff/bgr300.toml`, `make check`, `make wiring`, `make independent` and our own tests, and fails when any of them fails |
+| `make test` | runs `signoff run signoff/bgr300.toml`, `make check`, `make wiring`, `make independent`, `make model` and our own tests, and fails when any of them fails |
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
 | `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples of the extracted netlist (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt and the histogram of the untrimmed output, build/mc/untrimmed.png |
 | `make independent` | runs trimx and tcx through `signoff sim` at tt_27 and at the worst TC corner of the last `signoff run`, at 3.0 and 3.6 V, and holds each bit shift within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's; writes build/independent/report.txt and exits 1 on a disagreement |
 | `make crossings` | runs the dc, trim and fast-ramp start-up benches through `signoff sim` at each crossing of doc/crossings.rst, from signoff/crossings.toml, and writes the table to build/crossings/table.rst |
+| `make model` | runs the Verilog model's testbench in Icarus Verilog against the trimdnl bench's 64 codes at tt_27 of the last `signoff run`, and exits 1 past 0.1 LSB |
+| `make datasheet` | draws the datasheet's plots and writes its specification table into doc/figures from the last `signoff run` and the last `make mc` |
 | `make wiring` | extracts the layout with `signoff extract` and writes build/wiring/report.txt, the wiring capacitance of gate, x, vref, a and b with their largest partners, vref against its settle budget and a against b, and exits 1 when vref misses the budget |
 
 `make sigma` runs benches/sigma.tcl, one ngspice run a core at once. For each group it points the group's cells at renamed copies of the kit's device subcircuits, made at run time from the kit's tt_mm section with the mismatch switch fixed on, and runs the operating point with the kit's own switch off. The groups are a table at the top of the bench, one line a group, and a line of `*` takes every cell no other line names. The bench fails unless a pass with every group on copies repeats the kit's own vref on every seed to 1 uV. It also gives the largest residual between the all-on shift from the nominal vref and the sum of the groups' shifts. A residual near the size of a group's shift would mean that a group on copies does not see the draws it sees in the kit's run.
@@ -87,6 +89,15 @@ bgr/bgr300.spice is the schematic of the reference, built only from the subcircu
 - The output string string_low and string_trim carries a quarter of a core branch, and trim_tree puts the selected tap on vref.
 
 The start-up compares a tap of R1a with the bottom tap of the output string, so it holds until Q1 carries most of its running share of the branch. doc/bgr300.rst gives the circuit, the layout, its figures on the schematic and after extraction, and what is open.
+
+The released views of bgr300 are committed beside the schematic, and doc/datasheet.rst gives the ports, the specification with each row's figure after extraction, the trim procedure and the plots.
+
+| View | File | Made by | Checked by |
+|---|---|---|---|
+| LEF | bgr/bgr300.lef | bgr/layout.tcl, `lef write -hide` | signoff's lef and rebuilt checks |
+| xschem symbol | bgr/bgr300.sym | drawn | tests/views.test, which netlists it with the kit's xschemrc and compares the call with the schematic's ports |
+| Verilog model | bgr/bgr300.v, real ports for Icarus Verilog with -g2012 | written | `make model`, tests/bgr300_tb.v against the trimdnl bench's 64 codes at tt_27 within 0.1 LSB |
+| datasheet plots and specification table | doc/figures | `make datasheet`, benches/datasheet.py | read against the signoff run they name |
 
 | Bench | Kind | Figures |
 |---|---|---|

@@ -1,0 +1,3 @@
+| Row | Limit | Worst |
+|---|---|---|
+| a | b | c |
