@@ -464,7 +464,7 @@ The faulted copies' benches, summed from their run folders' file times while the
 Run time
 ~~~~~~~~
 
-``signoff run`` on the present layout took 68.1 CPU minutes (3,972 s user and 115 s system, from ``/usr/bin/time``) and 9.8 minutes on this machine's 8 cores. The benches' share, summed from each run folder's file times while 8 runs shared the cores, which reads about 1.05 times their CPU time:
+``signoff run -j 2`` on the tree of commit cbe3a0c, two runs at a time as on the 2-core CI machine, took 58.9 CPU minutes (3,404 s user and 128 s system, from ``/usr/bin/time``) and 31.3 minutes. With eight runs at a time on this machine's 8 cores the same configuration read 77.9 and 80.8 CPU minutes on two runs, since eight ngspice runs slow one another, so the CPU figure depends on how many run at once. The benches' share, summed from each run folder's file times in the run of two at a time:
 
 .. list-table::
    :header-rows: 1
@@ -475,32 +475,49 @@ Run time
      - Slowest run, s
    * - startup
      - 140
-     - 25.1
-     - 16.9
+     - 14.3
+     - 11.3
    * - trim
      - 45
-     - 21.3
-     - 56.6
+     - 15.5
+     - 58.3
    * - dc
      - 30
-     - 6.8
-     - 17.8
+     - 5.6
+     - 12.7
    * - tc
      - 10
-     - 5.2
-     - 35.4
+     - 1.6
+     - 11.4
    * - trimdnl
      - 5
-     - 5.1
-     - 70.4
+     - 3.4
+     - 44.9
    * - loop
      - 30
-     - 3.7
-     - 10.7
+     - 2.9
+     - 7.8
    * - release
      - 4
      - 1.8
-     - 32.3
+     - 29.9
+   * - startup under no_startup
+     - 60
+     - 10.6
+     - 19.5
+   * - tc under pnp_ratio_6
+     - 10
+     - 3.4
+     - 38.6
+   * - trim under pnp_ratio_6 and trim_tap_short
+     - 10
+     - 6.1
+     - 45.8
+
+Two changes in this issue made room for the faults:
+
+- The tc bench walks its eleven temperatures as operating points, each started from the nodesets of the one before, in place of a dc sweep that signoff's HSPICE compatibility mode solves from scratch at every point. At tt_27 and 3.0 V it reads 47.784 against 47.789 ppm/C and runs in 15.6 s against 30.1 s. The faulted copy of pnp_ratio_6 runs it again.
+- The start-up bench gives the 1 ms ramp a step limit of 10 us, which took its run from about 10 s to about 5 s. A step limit of 3 or 4 us on the 1 us ramp moved its settle time by up to 3.4 us at three slow points, so that ramp keeps 2 us.
 
 The first run with the layout took 98 CPU minutes. Three changes brought it under the 80 minutes of the budget, none of them a row, a corner or a sample:
 
@@ -508,14 +525,12 @@ The first run with the layout took 98 CPU minutes. Three changes brought it unde
 - The trim bench read eleven ops in its first run. It now reads the untrimmed op and then codes 32, 0, 63 and each bit flipped from one transient in the same deck, and the untrimmed points at 3.0 and 3.6 V in the second run. Sample 37 at tt_27 gives the same untrimmed output, code and trimmed error as before and a bit-weight error of 0.1254 against 0.1234 LSB, in 22 s against 49 s.
 - Every simulation runs on KLU, which took 14 % off a start-up run. The dc bench goes back to the sparse solver, since the kit's noise analysis does not run under KLU.
 
-The no_startup fault's 60 start-up runs, 10 CPU minutes, are out with the fault.
-
 The bench minutes are about three times each bench's slowest run on a quiet machine, from single runs of the extracted netlist.
 
 Monte Carlo
 -----------
 
-``make mc RUNS=300`` ran the trim bench at tt_27 on 300 mismatch samples of the present schematic:
+``make mc RUNS=300`` at commit 27bb34d ran the trim bench at tt_27 on 300 mismatch samples of the extracted netlist, in 117 CPU minutes (15.6 minutes on 8 cores). Its report and the histogram of the untrimmed output, build/mc/report.txt and build/mc/untrimmed.png, name that run:
 
 .. list-table::
    :header-rows: 1
@@ -524,17 +539,50 @@ Monte Carlo
      - 300 samples
      - 40 samples, ``signoff run``
    * - untrimmed sigma at 3.0 V
-     - 2.47 mV
-     - 2.31 mV
+     - 2.48 mV
+     - 2.74 mV
    * - untrimmed sigma at 3.6 V
-     - 2.47 mV
-     - 2.31 mV
+     - 2.48 mV
+     - 2.74 mV
+   * - mean untrimmed output at 3.3 V
+     - 301.64 mV
+     - not reported
    * - worst trimmed error
-     - -0.79 mV (sample 80)
-     - 0.52 mV
+     - -0.87 mV (sample 250)
+     - -0.63 mV (sample 8)
    * - samples outside +/-1 mV after trim
      - 0 of 300
      - 0 of 40
+
+The histogram's 1 mV bins run from 294 to 309 mV with 51 samples in the fullest, 301 to 302 mV. The 40-sample figure lies 10 % above the 300-sample one, inside the 11 % spread of a 40-sample sigma. On the schematic before the layout, 300 samples read 2.47 mV.
+
+Independent benches
+-------------------
+
+trimx and tcx re-derive the bit weights and the box TC apart from the trim and tc benches, with their own code in tcl/crosscheck and one deck and one operating point from scratch a point. trimx reads code 32 and each single flip at 3.3 V, seven decks. tcx reads code 32 at -40, -15, 0, 27, 55, 85, 110 and 125 C, eight decks, and takes the box TC over those points. The trim bench takes its shifts from one transient through the codes and the tc bench from a walk of seeded operating points 16.5 C apart, so the two routes share neither deck nor code.
+
+``make independent`` runs both through ``signoff sim`` at tt_27 and at the corner and supply of the largest tc_box value of the last ``signoff run``, at 3.0 and 3.6 V, and fails unless each bit shift lies within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's. ``make test`` runs it after ``signoff run``. On the run of commit cbe3a0c at two runs a time, the worst TC corner was ff_27 at 3.0 V, and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27
+     - ff_27
+   * - largest bit-shift difference
+     - 0.205 % on bit 0, 0.90535 against 0.90350 mV
+     - 0.156 % on bit 0, 0.90481 against 0.90340 mV
+   * - other bits
+     - 0.022 % or less
+     - 0.012 % or less
+   * - box TC at 3.0 V
+     - 47.629 against 47.784 ppm/C
+     - 48.517 against 48.664 ppm/C
+   * - box TC at 3.6 V
+     - 47.533 against 47.692 ppm/C
+     - 48.423 against 48.569 ppm/C
+
+tcx reads 0.15 ppm/C low at every point because its eight temperatures miss the top of the curve that the walk's 59 C point catches. Bit 0's shift differs by 1.9 uV, of the order of the transient's 5.2 uV error on a code step of the stand-in that tests/sweep.test lists as a miss (sweep.stepped.codes).
 
 Sigma shares
 ------------
@@ -616,6 +664,6 @@ These figures are from the degeneration alone, before the present start-up and c
 Open items
 ----------
 
-- startup_settle and startup_settle_mismatch are missed after extraction, at 53.2 and 52.1 us against 50 us, on the 1 us ramp. The section on what moved gives the cause and the attempts.
+- startup_settle and startup_settle_mismatch are missed after extraction, at 53.2 and 52.1 us against 50 us, on the 1 us ramp. The section on what moved gives the cause and the attempts. The crossings study reads up to 79.6 us at ff with high resistors and capacitors (doc/crossings.rst).
 - loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.093 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
 - The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 315,240 um2.

@@ -17,7 +17,7 @@ At each crossing ``make crossings`` runs three benches through ``signoff sim`` o
 Results
 -------
 
-The table is the one that ``make crossings`` wrote to build/crossings/table.rst, from the run at commit 27bb34d with the crossing configuration and benches of this issue in the working tree (1,271 CPU seconds, 10.2 minutes on 8 cores). The untrimmed and trimmed columns come from the one trim run of the crossing, so they repeat on both supplies. Rows missed are those that ``signoff sim`` printed as missed at the crossing on either supply, stretch rows left out.
+The table is the one that ``make crossings`` wrote to build/crossings/table.rst, from the run of the tree of commit 5d49854 (1,271 CPU seconds, 10.2 minutes on 8 cores). The untrimmed and trimmed columns come from the one trim run of the crossing, so they repeat on both supplies. Rows missed are those that ``signoff sim`` printed as missed at the crossing on either supply, stretch rows left out.
 
 .. list-table::
    :header-rows: 1

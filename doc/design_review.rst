@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's table of the design review's findings, of the review of the start-up and sigma amendment (findings 11 to 15), of the first schematic's fast-ramp cycle and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker, the bgr300 schematic with its dc, tc, startup, trim, trimdnl, loop and release benches, and the bgr300 layout are built. ``make test`` builds the cells and the layout, runs ``signoff run signoff/bgr300.toml`` on the extracted netlist with the five planted faults of the architecture, runs ``make check`` and runs our tests in tests/. Findings that need a part still to come name it in the order of the architecture, Releases.
+This is the project's table of the design review's findings, of the review of the start-up and sigma amendment (findings 11 to 15), of the first schematic's fast-ramp cycle and of the cases of the second review of the plan, with what covers each. Today the primitives, the resistor cells, the MIM units, the trim tree, the invariant checker, the bgr300 schematic with its dc, tc, startup, trim, trimdnl, loop and release benches, the bgr300 layout, the independent benches trimx and tcx, the crossings study and the release 1 views are built. ``make test`` builds the cells and the layout, runs ``signoff run signoff/bgr300.toml`` on the extracted netlist with the five planted faults of the architecture, runs ``make check`` and runs our tests in tests/. Findings that need a part still to come name it in the order of the architecture, Releases.
 
 Findings of the design review
 -----------------------------
