@@ -128,7 +128,7 @@ def spec_table(run, run_name, path):
            ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Worst",
            "     - Where", "     - Status"]
     for row in rows:
-        limit = f"{row['Limit']} {row['Unit']}" if row["Limit"] else "none, printed only"
+        limit = f"{row['Limit']} {row['Unit']}" if row["Limit"] not in ("", "no limit") else "none, printed only"
         out += [f"   * - {row['Row']}", f"     - {limit}", f"     - {row['Worst']} {row['Unit']}",
                 f"     - {row['Where']}", f"     - {row['Status']}"]
     with open(path, "w") as handle:

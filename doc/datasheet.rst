@@ -68,7 +68,11 @@ The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's or
 Specification
 -------------
 
-SPEC_RUN
+Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run`` at commit 4bb222d in a clean-clone run of ``.ci/run``. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them.
+
+Two binding rows are missed. startup_settle and startup_settle_mismatch read 53.2 and 52.1 us against 50 us on the 1 us supply ramp, where the comparator engages a second time on the undershoot (doc/bgr300.rst, start-up attempts). Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending beside the two start-up rows.
+
+The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref, so the direct reading at vref is not a valid figure and the dc bench prints it apart, judged by no row.
 
 .. include:: figures/spec_table.rst
 
