@@ -103,7 +103,7 @@ benches/datasheet.py draws these from the run folders of the signoff run that th
 
 .. figure:: figures/startup.png
 
-   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies and at the two cold corners where the start-up is slowest.
+   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies, at tt_m40 with 3.6 V, the slowest point of the corners at 53.2 us, and at ss_m40 with 3.0 V, the corner of the slowest mismatch sample.
 
 .. figure:: figures/mc.png
 
