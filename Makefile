@@ -15,7 +15,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
-.PHONY: all cells layout test extracted wiring independent model unit signoff check sigma mc datasheet sweeps crossings lock clean
+.PHONY: all cells layout test extracted wiring independent model unit signoff check sigma mc datasheet datasheet_check sweeps crossings lock clean
 
 all: layout
 
@@ -68,11 +68,16 @@ independent:
 model:
 	$(TCLSH) benches/model.tcl build/signoff/bgr300 build/model
 
+# The datasheet's committed specification table against the last signoff run
+datasheet_check:
+	$(PYTHON) benches/datasheet.py check build/signoff/bgr300 doc/figures/spec_table.rst
+
 test: signoff
 	$(MAKE) check
 	$(MAKE) wiring
 	$(MAKE) independent
 	$(MAKE) model
+	$(MAKE) datasheet_check
 	$(MAKE) unit
 
 # STUDIES

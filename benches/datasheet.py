@@ -109,6 +109,24 @@ def monte_carlo(table, picture, title):
 
 # signoff's spec/table.md as an rst list-table, with the worst figure in its unit and the place
 def spec_table(run, run_name, path):
+    with open(path, "w") as handle:
+        handle.write(spec_text(run, run_name))
+
+
+# The committed table must equal the one from a run, past its first line, which names the run
+def check_table(run, committed):
+    with open(committed) as handle:
+        old = handle.read().split("\n")
+    new = spec_text(run, "check").split("\n")
+    differences = [f"line {number}: '{a}' against '{b}'" for number, (a, b) in enumerate(zip(old, new), start=1)
+                   if number > 1 and a != b]
+    if len(old) != len(new):
+        differences.append(f"{len(old)} lines against {len(new)}")
+    if differences:
+        raise ValueError(f"{committed} differs from {run}: " + "; ".join(differences[:5]))
+
+
+def spec_text(run, run_name):
     source = os.path.join(run, "spec", "table.md")
     with open(source) as handle:
         lines = [line.strip() for line in handle if line.strip()]
@@ -131,8 +149,7 @@ def spec_table(run, run_name, path):
         limit = f"{row['Limit']} {row['Unit']}" if row["Limit"] not in ("", "no limit") else "none, printed only"
         out += [f"   * - {row['Row']}", f"     - {limit}", f"     - {row['Worst']} {row['Unit']}",
                 f"     - {row['Where']}", f"     - {row['Status']}"]
-    with open(path, "w") as handle:
-        handle.write("\n".join(out) + "\n")
+    return "\n".join(out) + "\n"
 
 
 # The run that make mc's report names on its line "Run: ..."
@@ -145,8 +162,12 @@ def mc_run(report):
 
 
 def main(arguments):
+    if len(arguments) == 3 and arguments[0] == "check":
+        check_table(arguments[1], arguments[2])
+        print(f"datasheet: {arguments[2]} holds the figures of {arguments[1]}")
+        return
     if len(arguments) != 5:
-        raise ValueError("usage: datasheet.py SIGNOFF_FOLDER RUN MC_TABLE MC_REPORT OUT_FOLDER")
+        raise ValueError("usage: datasheet.py SIGNOFF_FOLDER RUN MC_TABLE MC_REPORT OUT_FOLDER, or datasheet.py check SIGNOFF_FOLDER TABLE")
     run, run_name, table, report, out = arguments
     table_run = mc_run(report)
     os.makedirs(out, exist_ok=True)

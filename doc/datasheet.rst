@@ -68,7 +68,7 @@ The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's or
 Specification
 -------------
 
-Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run`` at commit 4bb222d in a clean-clone run of ``.ci/run``. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them.
+Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run`` at commit 4bb222d in a clean-clone run of ``.ci/run``. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them. ``make datasheet_check``, in ``make test``, fails when the last ``signoff run`` gives any other figure or row.
 
 Two binding rows are missed. startup_settle and startup_settle_mismatch read 53.2 and 52.1 us against 50 us on the 1 us supply ramp, where the comparator engages a second time on the undershoot (doc/bgr300.rst, start-up attempts). Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending beside the two start-up rows.
 

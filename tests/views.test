@@ -95,3 +95,8 @@ test views.datasheet.codes {datasheet "datasheet.read_codes('[case datasheet/cod
     {*0 lines of p2, not 1*} error
 test views.datasheet.columns {datasheet "datasheet.read_columns('[case datasheet/tc_garbled.txt]', 4, 2)"} \
     {*tc_garbled.txt:2: 3 columns, not 4*} error
+test views.datasheet.check {datasheet "datasheet.check_table('[case datasheet/run]', '[case datasheet/committed.rst]')"} {}
+test views.datasheet.moved {datasheet "datasheet.check_table('[case datasheet/run]', '[case datasheet/committed_moved.rst]')"} \
+    {*line 13: '     - 48.664 ppm/C' against '     - 48.663 ppm/C'*} error
+test views.datasheet.no_table {datasheet "datasheet.check_table('[case datasheet/run]', '[case datasheet/none.rst]')"} \
+    {*No such file*} error

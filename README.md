@@ -11,7 +11,7 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | `make` | builds every cell in `cells/` into `build/` (`.mag`, GDS, LEF, SPICE), then the bgr300 layout into build/mag/bgr300.mag with its GDS and LEF |
 | `make layout` | builds the bgr300 layout alone, from bgr/floorplan.txt by bgr/layout.tcl |
 | `make check` | runs the invariant checker on every built cell |
-| `make test` | runs `signoff run signoff/bgr300.toml`, `make check`, `make wiring`, `make independent`, `make model` and our own tests, and fails when any of them fails |
+| `make test` | runs `signoff run signoff/bgr300.toml`, `make check`, `make wiring`, `make independent`, `make model`, `make datasheet_check` and our own tests, and fails when any of them fails |
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
 | `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples of the extracted netlist (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt and the histogram of the untrimmed output, build/mc/untrimmed.png |
@@ -97,7 +97,7 @@ The released views of bgr300 are committed beside the schematic, and doc/datashe
 | LEF | bgr/bgr300.lef | bgr/layout.tcl, `lef write -hide` | signoff's lef and rebuilt checks |
 | xschem symbol | bgr/bgr300.sym | drawn | tests/views.test, which netlists it with the kit's xschemrc and compares the call with the schematic's ports |
 | Verilog model | bgr/bgr300.v, real ports for Icarus Verilog with -g2012 | written | `make model`, tests/bgr300_tb.v against the trimdnl bench's 64 codes at tt_27 within 0.1 LSB |
-| datasheet plots and specification table | doc/figures | `make datasheet`, benches/datasheet.py | read against the signoff run they name |
+| datasheet plots and specification table | doc/figures | `make datasheet`, benches/datasheet.py | `make datasheet_check`, which holds the committed table to the last `signoff run`'s past its first line, which names the run; the plots are not compared |
 
 | Bench | Kind | Figures |
 |---|---|---|
