@@ -26,16 +26,14 @@ if {[catch {
         # RUNS
         set sim [file join $out $corner]
         set log [file join $out $corner.txt]
-        if {[catch {exec signoff sim signoff/bgr300.toml trimx tcx --corner $corner --at vdd=3.0,3.6 \
-                -j $jobs --out $sim > $log 2>@1} message]} {
+        if {[catch {exec signoff sim signoff/bgr300.toml trimx tcx --corner $corner -j $jobs --out $sim \
+                > $log 2>@1} message]} {
             error "signoff sim at $corner failed (log in $log): $message"
         }
 
         # BIT SHIFTS
-        # trimx reads its codes at 3.3 V whatever the call's supply, so its run at 3.6 V repeats
-        # the one at 3.0 V and is not read
         set reference [crosscheck::logged_shifts [file join $run spec trim $corner command.log]]
-        set independent [crosscheck::logged_shifts [file join $sim spec trimx ${corner}_vdd_3.0 command.log]]
+        set independent [crosscheck::logged_shifts [file join $sim spec trimx $corner command.log]]
         foreach result [crosscheck::compare_shifts $reference $independent] {
             lassign $result bit r x off agrees
             lappend lines [format "%-8s %-8s %-12s %12.5f %12.5f %8.3f%%  %s" $corner 3.3 shift${bit}_mv \
@@ -45,7 +43,8 @@ if {[catch {
 
         # BOX TC
         foreach vdd {3.0 3.6} {
-            set independent [crosscheck::logged_figure [file join $sim spec tcx ${corner}_vdd_$vdd command.log] box_ppm]
+            set independent [crosscheck::logged_figure [file join $sim spec tcx $corner command.log] \
+                box_[string map {. v} $vdd]_ppm]
             lassign [crosscheck::compare_tc [crosscheck::tc_at $rows $corner $vdd] $independent] r x off agrees
             lappend lines [format "%-8s %-8s %-12s %12.4f %12.4f %9.4f  %s" $corner $vdd box_ppm $r $x $off \
                 [expr {$agrees ? "yes" : "NO"}]]

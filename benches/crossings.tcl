@@ -5,22 +5,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl mc report.tcl]
 source [file join $root tcl crosscheck crossings.tcl]
+source [file join $root tcl views ports.tcl]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh benches/crossings.tcl FOLDER CORNERS"
     exit 1
 }
 lassign $argv folder corners
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "$path: cannot read it"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 set columns {
     {dc_vref dc "vref, mV" %.2f}
@@ -34,7 +25,7 @@ set columns {
 }
 
 if {[catch {
-    set stretch [crosscheck::stretch_rows [list [read_text signoff/bgr300.limits.toml] [read_text signoff/bgr300.toml]]]
+    set stretch [crosscheck::stretch_rows [list [views::read_file signoff/bgr300.limits.toml] [views::read_file signoff/bgr300.toml]]]
     set lines [list ".. list-table::" "   :header-rows: 1" "" "   * - Crossing" "     - Supply, V"]
     foreach column $columns {
         lappend lines "     - [lindex $column 2]"
@@ -45,8 +36,8 @@ if {[catch {
             dc [mc::read_values [file join $folder $corner dc spec values.csv]] \
             startup [mc::read_values [file join $folder $corner startup spec values.csv]]]
         set missed [lsort -unique [concat \
-            [crosscheck::missed_rows [read_text [file join $folder $corner.dc.txt]] $stretch] \
-            [crosscheck::missed_rows [read_text [file join $folder $corner.startup.txt]] $stretch]]]
+            [crosscheck::missed_rows [views::read_file [file join $folder $corner.dc.txt]] $stretch] \
+            [crosscheck::missed_rows [views::read_file [file join $folder $corner.startup.txt]] $stretch]]]
         foreach vdd {3.0 3.6} {
             lappend lines "   * - $corner" "     - $vdd"
             foreach column $columns {

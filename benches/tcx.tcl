@@ -1,5 +1,6 @@
-# Box temperature coefficient at code 32 from eight operating points, one deck and one op from
-# scratch a temperature, written apart from the tc bench
+# Box temperature coefficient at code 32 at 3.0 and 3.6 V from eight operating points a supply, one
+# deck and one op from scratch a point, written apart from the tc bench. The two supplies of the
+# tc_box row are read in one run, so the bench takes no supply from its call.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {run figures} {
@@ -7,18 +8,21 @@ foreach part {run figures} {
 }
 
 set temperatures {-40 -15 0 27 55 85 110 125}
+set lines {}
 if {[catch {
-    set volts {}
-    foreach celsius $temperatures {
-        lappend volts [crosscheck::point $env(SIGNOFF_DIR) t$celsius $env(SIGNOFF_VDD) 32 $celsius]
+    foreach vdd {3.0 3.6} {
+        set tag [string map {. v} $vdd]
+        set volts {}
+        foreach celsius $temperatures {
+            lappend volts [crosscheck::point $env(SIGNOFF_DIR) t${tag}_$celsius $vdd 32 $celsius]
+        }
+        foreach celsius $temperatures value $volts {
+            lappend lines "vref_${tag}_[string map {- m} $celsius]_mv = [format %.5f $value]"
+        }
+        lappend lines "box_${tag}_ppm = [format %.4f [crosscheck::box_ppm $temperatures $volts]]"
     }
-    set box [crosscheck::box_ppm $temperatures $volts]
 } message]} {
     puts stderr "tcx: $message"
     exit 1
 }
-
-foreach celsius $temperatures value $volts {
-    puts "vref_[string map {- m} $celsius]_mv = [format %.5f $value]"
-}
-puts "box_ppm = [format %.4f $box]"
+puts [join $lines \n]

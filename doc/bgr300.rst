@@ -559,9 +559,9 @@ The histogram's 1 mV bins run from 294 to 309 mV with 51 samples in the fullest,
 Independent benches
 -------------------
 
-trimx and tcx re-derive the bit weights and the box TC apart from the trim and tc benches, with their own code in tcl/crosscheck and one deck and one operating point from scratch a point. trimx reads code 32 and each single flip at 3.3 V, seven decks. tcx reads code 32 at -40, -15, 0, 27, 55, 85, 110 and 125 C, eight decks, and takes the box TC over those points. The trim bench takes its shifts from one transient through the codes and the tc bench from a walk of seeded operating points 16.5 C apart, so the two routes share neither deck nor code.
+trimx and tcx re-derive the bit weights and the box TC apart from the trim and tc benches, with their own code in tcl/crosscheck and one deck and one operating point from scratch a point. trimx reads code 32 and each single flip at 3.3 V, seven decks. tcx reads code 32 at -40, -15, 0, 27, 55, 85, 110 and 125 C at 3.0 and at 3.6 V, eight decks a supply in one run, and takes the box TC over each supply's points. The trim bench takes its shifts from one transient through the codes and the tc bench from a walk of seeded operating points 16.5 C apart, so the two routes share neither deck nor code.
 
-``make independent`` runs both through ``signoff sim`` at tt_27 and at the corner and supply of the largest tc_box value of the last ``signoff run``, at 3.0 and 3.6 V, and fails unless each bit shift lies within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's. ``make test`` runs it after ``signoff run``. On the run of commit cbe3a0c at two runs a time, the worst TC corner was ff_27 at 3.0 V, and:
+``make independent`` runs both through ``signoff sim`` at tt_27 and at the corner of the largest tc_box value of the last ``signoff run``, and fails unless each bit shift lies within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's. ``make test`` runs it after ``signoff run``. On the run of commit cbe3a0c at two runs a time, the worst TC corner was ff_27 at 3.0 V, and:
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | `make sigma SAMPLES=40` | gives each group of cells its share of the untrimmed sigma of vref at 3.0 V, tt, 27 C and code 32 on seeds 1 to SAMPLES (40 by default), and writes the table to build/sigma/table.txt |
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
 | `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples of the extracted netlist (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt and the histogram of the untrimmed output, build/mc/untrimmed.png |
-| `make independent` | runs trimx and tcx through `signoff sim` at tt_27 and at the worst TC corner of the last `signoff run`, at 3.0 and 3.6 V, and holds each bit shift within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's; writes build/independent/report.txt and exits 1 on a disagreement |
+| `make independent` | runs trimx and tcx through `signoff sim` at tt_27 and at the worst TC corner of the last `signoff run`, and holds each bit shift within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's; writes build/independent/report.txt and exits 1 on a disagreement |
 | `make crossings` | runs the dc, trim and fast-ramp start-up benches through `signoff sim` at each crossing of doc/crossings.rst, from signoff/crossings.toml, and writes the table to build/crossings/table.rst |
 | `make model` | runs the Verilog model's testbench in Icarus Verilog against the trimdnl bench's 64 codes at tt_27 of the last `signoff run`, and exits 1 past 0.1 LSB |
 | `make datasheet` | draws the datasheet's plots and writes its specification table into doc/figures from the last `signoff run` and the last `make mc` |
@@ -108,7 +108,7 @@ The released views of bgr300 are committed beside the schematic, and doc/datashe
 | trimdnl | benches/trimdnl.tcl, all 64 codes from one transient with a 40 us hold a code | min_lsb, max_lsb |
 | loop | benches/loop.tcl, two ac runs on a copy of the netlist broken at the gate of cs_n (Middlebrook's double injection), with tcl/bench/loop.tcl | pm_deg (least over the unity crossings), gain_db (a minus b to the mirror gate at 0.1 Hz), and ugf_khz, crossings, stage1_db and stage2_db, judged by no row |
 | trimx | benches/trimx.tcl with tcl/crosscheck, one deck and one op from scratch for code 32 and for each single flip, sharing no code with the trim bench | code32_mv and shift0_mv to shift5_mv, judged by no row |
-| tcx | benches/tcx.tcl with tcl/crosscheck, one deck and one op from scratch at each of -40, -15, 0, 27, 55, 85, 110 and 125 C | box_ppm and vref at each temperature, judged by no row |
+| tcx | benches/tcx.tcl with tcl/crosscheck, one deck and one op from scratch at each of -40, -15, 0, 27, 55, 85, 110 and 125 C, at 3.0 and 3.6 V in one run | box_3v0_ppm, box_3v6_ppm and vref at each point, judged by no row |
 | release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua |
 
 Every row is judged on the netlist that signoff extracts from the layout. signoff/pending lists each row that is missed there, with its figure. The loop gain stands as a stretch row held by a goal, since the pending list takes no new spec rows.
