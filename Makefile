@@ -146,7 +146,8 @@ crossings: layout
 
 # The locked limits are copied in by hand and compared by `signoff lock`; CI never copies them.
 lock:
-	cp ../shared/lock/signoff/bgr300.limits.toml signoff/bgr300.limits.toml
+	cp ../shared/lock/signoff/bgr300.limits.toml ../shared/lock/signoff/otp6.limits.toml \
+		../shared/lock/signoff/elt.limits.toml signoff/
 	signoff lock
 
 clean:
