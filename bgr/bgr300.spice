@@ -3,8 +3,8 @@
 
 * CORE
 XQ a qb vss pnp8_cc
-XR1A vss a sense_a vss r1
-XR1B vss b spare_b vss r1
+XR1A vss a spare_a vss r1
+XR1B vss b sense_b vss r1
 XR2 b qb vss r2
 
 * MIRROR
@@ -30,6 +30,9 @@ XLB load_source_b vss vss degeneration_load
 * and the load mirror adds no offset of its own.
 XS x source_s gate vss cs_n
 XDS source_s vss vss degeneration_second
+* While start is high cs_bypass shorts cs_n's degeneration, so a small move of x turns the gate
+* and the gate does not overshoot while x slews across the Miller capacitor.
+XSB start vss source_s vss cs_bypass
 XCC gate x vss mim_comp
 
 * BIAS
@@ -38,10 +41,9 @@ XKD startb keep tail vdd keep_switch
 XBP pb vdd vdd vdd gate replica vdd bias_p
 
 * START-UP
-* The comparator weighs joint 95 of R1a, counted from vss, against tap t0 of the output string,
-* which carries a quarter of a branch through 301 units. Both scale with the branch current and
-* the unit, and their difference falls through zero as Q1 takes its share of the branch, so the
-* comparator lets go near 90 % of the running current at -40 C and lower when hot. Its 3 : 2
+* The comparator weighs qb against joint 338 of R1b, counted from vss, so start falls once Q2's
+* drop on R2 exceeds 6/344 of node b and the comparator's lean. Branch B carries neither the
+* output string's load nor the injection, so the comparator reads the core itself. Its 3 : 2
 * pair leans to start at zero current. While start is high, inject_p feeds a limited current
 * into branch A, which drives the amplifier the right way even where the two branch tops sit
 * within a millivolt of each other, and keep_switch lets a keep-alive current into the
@@ -49,7 +51,7 @@ XBP pb vdd vdd vdd gate replica vdd bias_p
 * sinks that keep-alive current once the core runs, so no supply-dependent current reaches the
 * tail then.
 XSP vss vdd stack1 vdd vdd keep1 keep2 keep3 stack2 stack3 stack1 stack2 startb keep1 keep2 keep3 keep stack3 ctail vdd startup_p
-XCP cmp_a start sense_a t0 ctail vdd comp_p
+XCP cmp_a start qb sense_b ctail vdd comp_p
 XCN cmp_a vss vss start vss comp_n
 XSI start vss startb vss start_inverter
 XINJ startb vdd inject1 inject2 inject3 inject4 inject5 inject6 inject7 inject1 inject2 inject3
@@ -69,6 +71,9 @@ XPN2 porb vss por2 vss por_inverter_n
 XPH porb vdd vdd por2 gate vdd por_hold_p
 XPX por2 replica x vss por_clamp
 XREP replica vss vss replica_n
+* The hold also empties vref, so the output starts from zero after a fast ramp. The device is
+* long because its leakage at 125 C lands on vref directly.
+XVD por2 vss vref vss vref_discharge
 
 * OUTPUT STRING AND TRIM
 XLOW vss t0 vss string_low
