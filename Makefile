@@ -15,7 +15,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
-.PHONY: all cells layout test extracted wiring independent model unit signoff check sigma mc datasheet datasheet_check sweeps crossings lock clean
+.PHONY: all cells layout test extracted wiring independent model unit signoff check sigma mc release_samples datasheet datasheet_check sweeps crossings lock clean
 
 all: layout
 
@@ -97,6 +97,19 @@ mc: layout
 		echo "signoff sim exit status $$?"; } 2>&1 | tee build/mc/sim.txt
 	$(TCLSH) benches/mc.tcl build/mc/signoff/spec $(RUNS) "$(RUN)" build/mc
 	$(PYTHON) benches/histogram.py build/mc/untrimmed.csv build/mc/untrimmed.png "$(RUN)" > build/mc/histogram.txt
+
+# The release bench on the 20 locked samples at tt and ss -40 C on both supplies, outside CI, since
+# it costs about as much as the whole start-up bench. It fails when any sample releases outside 50
+# to 90 % of the running Q1 current. signoff sim exits 1 whenever a row is missed, so the report
+# stands on the samples' own logs, which must hold every sample.
+RELEASE_RUN = make release_samples at commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+release_samples: layout
+	rm -rf build/release_samples
+	@mkdir -p build/release_samples
+	{ signoff sim signoff/bgr300.toml release --corner tt_m40,ss_m40 --samples 20 --at vdd=3.0,3.6 -j $(JOBS) \
+		--out build/release_samples/signoff; echo "signoff sim exit status $$?"; } 2>&1 | tee build/release_samples/sim.txt
+	$(TCLSH) benches/release_samples.tcl build/release_samples/signoff/spec/release 20 "$(RELEASE_RUN)" build/release_samples
 
 # The datasheet's plots and specification table from the last signoff run and the last make mc
 # run, written into doc/figures

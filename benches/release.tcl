@@ -46,8 +46,9 @@ if {[catch {
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" {*}$supplies .control op \
         "let running_gate = v(x1.gate)" "let running_start = $vdd - v(x1.startb)" "let running_ua = $q1_ua" \
-        "print running_gate running_start running_ua"]
-    lassign [checked_run $folder running $lines {running_gate running_start running_ua}] gate start running
+        "let running_comparator = v(x1.start)" "print running_gate running_start running_ua running_comparator"]
+    lassign [checked_run $folder running $lines {running_gate running_start running_ua running_comparator}] \
+        gate start running comparator
     if {$start >= $level} {
         error "the closed loop solved with startb at [format %.3f [expr {$vdd - $start}]] V, so it is not at its operating point"
     }
@@ -87,3 +88,4 @@ if {[catch {
 puts "release_pct = [format %.2f $release_pct]"
 puts "engage_pct = [format %.2f $engage_pct]"
 puts "running_ua = [format %.4f $running]"
+puts "running_start_v = [format %.4f $comparator]"

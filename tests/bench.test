@@ -30,9 +30,6 @@ proc bench_on_standin {bench standin names} {
     }
     return [trim::read_values $output $names]
 }
-proc near {value hand tolerance} {
-    expr {abs($value - $hand) <= $tolerance}
-}
 
 # dc: 300 mV at 3.3 V rising 1 mV/V, 10 uA from 330 kOhm, branch B at 0.6 V over R1b and 60 mV
 # over R2 (0.969 + 1.010 = 1.979 uA), -60 dB from the supply, and the thermal noise of 1 MOhm at

@@ -114,3 +114,7 @@ proc layout_into {out {plan {}} {leave {}}} {
     }
     return [list $code [join $lines \n] $written]
 }
+
+proc near {value hand tolerance} {
+    expr {abs($value - $hand) <= $tolerance}
+}

@@ -25,6 +25,9 @@ test mc.report.hand {mc::report [case mc/values.csv] $logs 4 "make mc RUNS=4 at 
     {Missed samples, trim.error_mv outside +/-1 mV:}
     {  sample 2: -1.0001 mV}
 } \n]\n
+# tests/cases/mc/inside.csv is values.csv with sample 2 at -0.9999 mV, just inside the limit
+test mc.report.none {lrange [split [mc::report [case mc/inside.csv] $logs 4 x] \n] end-2 end} \
+    {{Missed samples, trim.error_mv outside +/-1 mV:} {  none} {}}
 test mc.report.layout {lindex [split [mc::report [case mc/layout.csv] $logs 4 x] \n] 0} \
     {Trim bench at tt_27 on 4 mismatch samples of the extracted netlist, from signoff sim}
 test mc.untrimmed_table {mc::untrimmed_table $logs 4} \

@@ -86,17 +86,18 @@ proc release_bench {folder netlist header} {
     set handle [open $path w]
     puts $handle $output
     close $handle
-    return [trim::read_values $path {release_pct engage_pct running_ua}]
+    return [trim::read_values $path {release_pct engage_pct running_ua running_start_v}]
 }
 
 # tests/cases/spice/standin_release.sp: the mirror gives 1 uA/V beyond 0.5 V of gate drive, the
 # amplifier holds the gate 2.5 V below vdd, so each branch carries 2 uA and Q1, a third of branch
 # A, 0.6667 uA. start falls at 0.5 uA of Q1 while the gate falls and rises at 0.4 uA while it
-# rises, 75 % and 60 %.
+# rises, 75 % and 60 %. Node a sits at 2 uA into 412.8 kOhm, 0.8256 V, and start at a quarter of it.
 if {[catch {release_bench build/tests/release/standin [case spice/standin_release.sp] [case spice/standin_header.sp]} values]} {
     test release.standin.runs [list error $values] {}
 } else {
-    lassign $values release engage running
+    lassign $values release engage running start
+    test release.standin.start_v [list near $start 0.2064 0.0001] 1
     test release.standin.release_pct [list near $release 75.0 0.05] 1
     test release.standin.engage_pct [list near $engage 60.0 0.05] 1
     test release.standin.running_ua [list near $running 0.6667 0.0001] 1
@@ -157,5 +158,46 @@ if {[catch {release_kit} values]} {
     lassign $values release engage dc_release dc_engage
     test release.kit.release_pct [list near $release $dc_release 0.3] 1
     test release.kit.engage_pct [list near $engage $dc_engage 0.3] 1
-    test release.kit.hysteresis [list expr {$release - $engage > 1.0}] 1
+    # The comparator reads branch B, which the injection does not reach, so the dc sweep shows no
+    # hysteresis. The comparator that read R1a showed 2.9 points of it, and this case held that.
+    test release.kit.no_hysteresis [list expr {abs($dc_release - $dc_engage) < 1.0}] 1
 }
+
+# SAMPLES
+# tests/cases/release_samples/inside holds two samples at each corner and supply, written by hand,
+# with ss_m40 at 3.0 V on both limits, 50 and 90 %. The other folders change one sample of it.
+source tcl/bench/samples.tcl
+proc samples_report {name} {
+    samples::report [case release_samples/$name] {tt_m40 ss_m40} {3.0 3.6} 2 50 90 test
+}
+test release.samples.hand {samples_report inside} [list [join {
+    {Release bench on 2 mismatch samples at each corner and supply, from signoff sim}
+    {Run: test}
+    {}
+    {corner    vdd     least  greatest     mean    sigma  start max  outside}
+    {            V         %         %        %   points          V     of 2}
+    {tt_m40    3.0   62.50/1   77.25/2    69.88    10.43    0.085/2        0}
+    {tt_m40    3.6   66.00/2   70.00/1    68.00     2.83    0.565/2        0}
+    {ss_m40    3.0   50.00/1   90.00/2    70.00    28.28    0.110/2        0}
+    {ss_m40    3.6   59.00/2   81.00/1    70.00    15.56    0.150/1        0}
+    {}
+    {Each least, greatest and start max is followed by its sample.}
+    {}
+    {Samples that release outside 50 to 90 %:}
+    {  none}
+} \n]\n 0]
+test release.samples.past_low {lindex [samples_report past_low] 1} 1
+test release.samples.past_low_line {lindex [split [lindex [samples_report past_low] 0] \n] end-1} {  ss_m40 3.0 V sample 1: 49.99 %}
+test release.samples.past_high {lindex [samples_report past_high] 1} 1
+test release.samples.past_high_line {lindex [split [lindex [samples_report past_high] 0] \n] end-1} {  ss_m40 3.0 V sample 2: 90.01 %}
+
+test release.samples.extremes.rising {samples::extremes {1.5 2.5}} {1.5 1 2.5 2}
+test release.samples.extremes.falling {samples::extremes {2.5 1.5}} {1.5 2 2.5 1}
+test release.samples.extremes.tie {samples::extremes {2.0 1.0 2.0 1.0}} {1.0 2 2.0 1}
+test release.samples.extremes.empty {samples::extremes {}} {no values} error
+
+test release.samples.missing {samples_report missing} {*tt_m40_vdd_3.6_sample_2/command.log: cannot read the bench's output} error
+test release.samples.garbled {samples_report garbled} {*ss_m40_vdd_3.6_sample_1/command.log: release_pct is 'nan', not a number} error
+test release.samples.no_figure {samples_report no_figure} {*tt_m40_vdd_3.0_sample_2/command.log: no release_pct} error
+test release.samples.no_folder {samples_report none} {*cannot read the bench's output} error
+test release.samples.count {samples::report [case release_samples/inside] {tt_m40} {3.0} 1 50 90 test} {the sample count is '1', not a whole number of 2 or more} error

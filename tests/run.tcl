@@ -1,4 +1,5 @@
-# Runs every tests/*.test file. A listed miss is printed but does not fail the run.
+# Runs the tests/*.test files named on the command line, or every one. A listed miss is printed
+# but does not fail the run.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -55,7 +56,8 @@ proc case {path} {
 source tests/helpers.tcl
 
 # Test files share the global scope, so the loop keeps its own names
-foreach test_file [lsort [glob tests/*.test]] {
+set test_files [expr {[llength $argv] > 0 ? $argv : [lsort [glob tests/*.test]]}]
+foreach test_file $test_files {
     if {[catch {source $test_file} test_error]} {
         incr failed
         lappend failures "$test_file: $test_error"

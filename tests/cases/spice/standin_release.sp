@@ -14,5 +14,7 @@ VQB qb vss 0.5
 BAMP amp vss V = v(vdd, vss) - 2.5
 RAMP amp gate 1k
 BSTART startb vss V = v(vdd, vss) - v(vdd, vss) * min(1, max(0, 0.5 + (0.45u - 0.05u * sgn(ddt(v(gate))) - v(a) / 1238.4k) / 0.1u))
+* The comparator's own output, a quarter of node a, so that the bench's reading of it is known
+BCOMPARATOR start vss V = 0.25 * v(a)
 RREF vref vss 1meg
 .ends bgr300
