@@ -9,6 +9,14 @@ source [file join $root tcl trim figures.tcl]
 source [file join $root tcl trim run.tcl]
 set folder $env(SIGNOFF_DIR)
 
+# With the argument held, a source holds start at 1.5 V, its level while the comparator is
+# engaged, so the loop is read with the bypass, the injection and the keep-alive on
+if {$argv ni {{} held}} {
+    puts stderr "loop: the argument is '$argv', not held or nothing"
+    exit 1
+}
+set held [expr {$argv eq "held" ? [list "VSTART x1.start 0 1.5"] : {}}]
+
 if {[catch {
     # BREAK
     set broken [file join $folder broken.spice]
@@ -23,7 +31,7 @@ if {[catch {
         "VDD vdd 0 $vdd" "CLOAD vref 0 5p" \
         "VTRIM5 trim5 0 $vdd" "VTRIM4 trim4 0 0" "VTRIM3 trim3 0 0" \
         "VTRIM2 trim2 0 0" "VTRIM1 trim1 0 0" "VTRIM0 trim0 0 0" \
-        "VPROBE x_break x dc 0 ac 1" "IPROBE 0 x dc 0 ac 0" \
+        "VPROBE x_break x dc 0 ac 1" "IPROBE 0 x dc 0 ac 0" {*}$held \
         .control]
 
     # VOLTAGE INJECTION

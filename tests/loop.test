@@ -59,6 +59,12 @@ test loop.worst.last {margin_rounded [polar {100 10 -10 1e3 10 -100 1e4 -10 -100
 test loop.first.inside {margin_rounded [polar {1 20 -89.9 10 -20 -89.9}]} {90.10 3.2 1}
 test loop.first.past {loop::margin [polar {1 20 -90.1 10 -20 -90.1}]} {*phase of -90.1 degrees at 1 Hz*} error
 
+# A phase that climbs from 0 rather than falling, as behind a right-half-plane pole, is refused
+# past 90 degrees. Just inside, the crossing lies a third of the decade past 10 Hz, at 21.5 Hz and
+# 86.6 degrees.
+test loop.climbs.inside {margin_rounded [polar {1 20 0 10 10 89.9 100 -20 80}]} {266.60 21.5 1}
+test loop.climbs.past {loop::margin [polar {1 20 0 10 10 90.1 100 -20 80}]} {*phase climbs to 90.1 degrees at 10 Hz*} error
+
 test loop.never.below {loop::margin [two_pole 0.5 10 1e5]} {*never crosses unity between 0.1 and 1e+08 Hz} error
 test loop.never.above {loop::margin [lrange [two_pole 1e4 10 1e5] 0 60]} {*never crosses unity*} error
 test loop.zero {loop::margin {{1 10 0} {10 0 0}}} {*loop gain is zero at 10 Hz} error

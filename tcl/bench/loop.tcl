@@ -148,6 +148,11 @@ proc loop::margin {table} {
             }
         } else {
             set phase [expr {$phase - 360.0 * round(($phase - $previous_phase) / 360.0)}]
+            # A phase that climbs past 90 degrees comes from a right-half-plane pole of the broken
+            # loop, where 180 degrees plus the phase is no margin
+            if {$phase > 90.0} {
+                error "the loop gain's phase climbs to [format %.1f $phase] degrees at [format %g $frequency] Hz, so the broken loop has a right-half-plane pole and no phase margin is read"
+            }
         }
         set previous_phase $phase
         lappend points [list [expr {log10($frequency)}] [expr {20.0 * log10($size)}] $phase]
