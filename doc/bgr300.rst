@@ -115,13 +115,57 @@ The layout passes Magic's full DRC, the kit's KLayout deck, LVS with pins and de
 Start-up
 --------
 
-The start-up has three parts.
+The start-up has three parts, and it acts only until the core runs.
 
-- A comparator, comp_p with its load comp_n and a tail from startup_p, weighs joint 95 of R1a, counted from vss, against tap t0 of the output string. Both scale with the branch current, and their difference falls through zero as Q1 takes its share of the branch, so start falls when the core is near its running current. Its 3 : 2 pair leans to start at zero current. start_inverter turns start into startb, which swings rail to rail.
-- While start is high, inject_p feeds a limited current into branch A. Branch A then sits above branch B even where the two branch tops of a core at a partial current stay within a millivolt of each other, so the amplifier drives the core up whatever the sign of its offset. keep_switch lets a keep-alive current from startup_p into the amplifier's tail at the same time, so the amplifier answers while the core is still off. Once the core runs, group C of bias_n sinks the keep-alive current, so no supply-dependent current reaches the tail.
-- On a fast supply ramp, por_cap couples the ramp into por_diode and por stays high while the supply rises. Through the two inverters, por_hold_p holds the mirror gate at vdd and por_clamp holds x at replica_n, a diode copy of cs_n at its running current density. The Miller capacitor charges while the core stays off, and x does not float up with the gate. The copy has no source resistor, because it must take the Miller current, so x is held about one degeneration drop below its running voltage. A slow ramp leaves por low.
+- A comparator, comp_p with its load comp_n and a tail from startup_p, weighs qb, the emitter of Q2, against joint 338 of R1b, counted from vss. The joint sits 6/344 of node b below b, so start falls once Q2's current drops more across R2 than that share of b plus the comparator's lean. Q2 takes its share of branch B only as the core nears its running current, so the comparator reads the core's own state. Branch B carries neither the output string's load nor the injection, so neither the 5 pF on vref nor the injection moves what it reads. The pair has 2 : 3 units of 16 x 4 um, which lean to start at zero current, and the load 2 : 2 units of 4 x 8 um. start_inverter turns start into startb, which swings rail to rail.
+- While start is high, inject_p feeds a limited current into branch A. Branch A then sits above branch B even where the two branch tops of a core at a partial current stay within a millivolt of each other, so the amplifier drives the core up whatever the sign of its offset. keep_switch lets a keep-alive current from startup_p into the amplifier's tail at the same time, so the amplifier answers while the core is still off, and cs_bypass, a 2 x 0.5 um nfet with its gate on start, shorts cs_n's degeneration, so a small move of x turns the mirror gate. Once the core runs, group C of bias_n sinks the keep-alive current, so no supply-dependent current reaches the tail, and the bypass is off.
+- On a fast supply ramp, por_cap couples the ramp into por_diode and por stays high while the supply rises. Through the two inverters, por_hold_p holds the mirror gate at vdd, por_clamp holds x at replica_n, a diode copy of cs_n at its running current density, and vref_discharge, a 1 x 4 um nfet, empties vref. The Miller capacitor charges while the core stays off, and x does not float up with the gate. The copy has no source resistor, because it must take the Miller current, so x is held about one degeneration drop below its running voltage. A slow ramp leaves por low.
 
-The first schematic's start-up pulled the mirror gate down with a 4/1 switch. On the 1 us ramp x floated up through the Miller capacitor, the core overshot, the first stage then drove x to ground, and the core died and restarted without end (the architecture, Start-up on a fast supply ramp). We tried these in scratch decks on the ramp at fs -40 C 3.6 V, tt 27 C 3.0 V and ss -40 C 3.0 V and the cold corners, before the present design:
+The comparator's pair works in weak inversion, where the 2 : 3 lean is a fixed voltage. At 8 x 8 um units the pair's VSG was 1.41 V at tt_m40, and the lean grew with the tail current, which the four-stage stack lets rise with the supply. The release then read 65.7 % at 3.0 V and 77.4 % at 3.6 V, and up to 88.2 % on the 20 samples at 3.6 V. At 16 x 4 um the supply moves it by 3.5 points. The joint then sets the release, at tt_m40 and 3.0 / 3.6 V on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Joint of R1b
+     - Release, tt_m40
+     - Release, ss_m40
+   * - 341
+     - 51.1 / 54.6 %
+     - 50.6 / 53.8 %
+   * - 339
+     - 63.2 / 66.8 %
+     - 62.6 / 66.2 %
+   * - 338
+     - 69.1 / 72.6 %
+     - 68.5 / 72.1 %
+   * - 337
+     - 75.2 / 78.8 %
+     - 74.9 / 78.0 %
+
+We took 338, near the middle of the 50 to 90 % window. Each row is one run of ``signoff sim signoff/bgr300.toml release --schematic --corner tt_m40,ss_m40 --samples 0`` with the joint edited in cells/r1.dict, before the design was committed.
+
+The release bench reads the release and engage points on the extracted netlist:
+
+RELEASE_NOMINAL
+
+Release and engage now lie within 0.4 points of each other, since the injection no longer reaches the branch that the comparator reads. At 125 C the dead zone ends below a quarter of the running current, so a lower release there does no harm.
+
+``make release_samples`` runs the release bench on the 20 locked samples at tt_m40 and ss_m40 on both supplies, and fails when any sample releases outside 50 to 90 %. Its report on the extracted netlist at commit 8d66a3d:
+
+RELEASE_SAMPLES
+
+On the schematic the same samples read 62.3 to 80.3 %, sigma 4.1 to 4.3 points. start at the operating point, the comparator's own output, reads at most 0.124 V, so the bypass is off on every sample.
+
+STARTUP_FIGURES
+
+On the 1 ms ramp the settle figure reads 3 to 7 us in ``signoff run``, whose step limit on that ramp is 10 us, rather than 0. While the supply rises at 3 mV/us the mirror gate follows it, and the displacement current of the gate's capacitance has to come through cs_n, so it shows as an amplifier offset and holds vref about 8 mV high until the ramp ends (tt_27, 3.0 V, in a scratch deck of the startup bench at a 0.5 us step). vref then falls into its band within about 7 us.
+
+The amplifier's input offset at the operating point, read as v(a) - v(b) on the 20 locked mismatch samples at 3.0 V, is positive on 9 and negative on 11 at tt_m40, and the same at ss_m40. Both signs start on both ramps.
+
+Earlier start-up designs
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first schematic's start-up pulled the mirror gate down with a 4/1 switch, and on the 1 us ramp it relaxed without end (the architecture, Start-up on a fast supply ramp). We tried these in scratch decks before the power-on hold and the injection:
 
 .. list-table::
    :header-rows: 1
@@ -147,41 +191,7 @@ The first schematic's start-up pulled the mirror gate down with a 4/1 switch. On
 
 Mirror degeneration was what made the rest work. Before it the mirror's current changed by e-fold for every 60 mV of gate, so a 0.2 V overshoot of the gate took the core into the region where the branch tops sit within a millivolt of each other, and it parked there.
 
-The comparator has no hysteresis of its own beyond what the injection gives it, since the injection also raises joint 95 of R1a. A switched leg that adds hysteresis raises the engage threshold above the comparator's input at zero current, which the attempt above showed, so the threshold has to stay between that point and the running point. The release bench reads the release and engage points on the schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Release, 3.0 V / 3.6 V
-     - Engage, 3.0 V / 3.6 V
-     - Running Q1 current
-   * - tt_m40
-     - 73.0 / 76.1 %
-     - 70.1 / 74.3 %
-     - 0.71 uA
-   * - ss_m40
-     - 72.4 / 69.4 %
-     - 69.6 / 74.1 %
-     - 0.71 uA
-   * - fs_m40
-     - 73.4 / 78.7 %
-     - 70.3 / 75.4 %
-     - 0.71 uA
-   * - tt_27
-     - 52.3 / 56.6 %
-     - 50.0 / 52.8 %
-     - 0.92 uA
-   * - ff_125
-     - 35.3 / 37.8 %
-     - 32.5 / 34.4 %
-     - 1.22 uA
-
-The release is a share of the running Q1 current, read from net voltages with the nominal unit, and it leaves out the injection's own current, which flows while start is high. The release and the engage point are thus read under different injection, and at ss_m40 and 3.6 V the engage point reads above the release. At -40 C, where the branch tops stay within a millivolt below about half the running current, the comparator lets go between 69 and 79 %. At 125 C the dead zone ends below a quarter of the running current, so 35 % is enough.
-
-On the 1 ms ramp the settle figure reads 3 to 7 us in ``signoff run``, whose step limit on that ramp is 10 us, rather than 0. While the supply rises at 3 mV/us the mirror gate follows it, and the displacement current of the gate's capacitance has to come through cs_n, so it shows as an amplifier offset and holds vref about 8 mV high until the ramp ends (tt_27, 3.0 V, in a scratch deck of the startup bench at a 0.5 us step). vref then falls into its band within about 7 us.
-
-The amplifier's input offset at the operating point, read as v(a) - v(b) on the 20 locked mismatch samples at 3.0 V, is positive on 9 and negative on 11 at tt_m40, and the same at ss_m40. Both signs start on both ramps.
+The design before this one weighed joint 95 of R1a against tap t0 of the output string, with a pair of 4 x 4 um units and a load of 2 x 4 um. It met every start-up row on the schematic, at most 38.0 us, and read 53.2 us after extraction at tt_m40 and 3.6 V and 79.6 us at ff_rc_high_m40. The 5 pF load held t0 up while node a collapsed, so the comparator read a running core, and the injection itself raised joint 95, so start fell only once vref stood near 120 % of its final value. The core then fell back into its partial region and engaged again. Seven attempts on that extracted netlist, from the Miller capacitor's size to shorter comparator tail and injection stacks, settled at 51.7 to 89.2 us or stuck. The architecture, Start-up after extraction, gives the probe that found the mechanism.
 
 Figures on the schematic
 ------------------------
