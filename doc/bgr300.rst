@@ -121,7 +121,7 @@ The start-up has three parts, and it acts only until the core runs.
 - While start is high, inject_p feeds a limited current into branch A. Branch A then sits above branch B even where the two branch tops of a core at a partial current stay within a millivolt of each other, so the amplifier drives the core up whatever the sign of its offset. keep_switch lets a keep-alive current from startup_p into the amplifier's tail at the same time, so the amplifier answers while the core is still off, and cs_bypass, a 2 x 0.5 um nfet with its gate on start, shorts cs_n's degeneration, so a small move of x turns the mirror gate. Once the core runs, group C of bias_n sinks the keep-alive current, so no supply-dependent current reaches the tail, and the bypass is off.
 - On a fast supply ramp, por_cap couples the ramp into por_diode and por stays high while the supply rises. Through the two inverters, por_hold_p holds the mirror gate at vdd, por_clamp holds x at replica_n, a diode copy of cs_n at its running current density, and vref_discharge, a 1 x 4 um nfet, empties vref. The Miller capacitor charges while the core stays off, and x does not float up with the gate. The copy has no source resistor, because it must take the Miller current, so x is held about one degeneration drop below its running voltage. A slow ramp leaves por low.
 
-The comparator's pair works in weak inversion, where the 2 : 3 lean is a fixed voltage. At 8 x 8 um units the pair's VSG was 1.41 V at tt_m40, and the lean grew with the tail current, which the four-stage stack lets rise with the supply. The release then read 65.7 % at 3.0 V and 77.4 % at 3.6 V, and up to 88.2 % on the 20 samples at 3.6 V. At 16 x 4 um the supply moves it by 3.5 points. The joint then sets the release, at tt_m40 and 3.0 / 3.6 V on the schematic:
+The comparator's pair is wide, so it works near weak inversion, where the lean of its 2 : 3 units is close to a fixed voltage. With 8 x 8 um units and joint 341 the pair's VSG was 1.41 V at tt_m40, and the lean grew with the tail current, which the four-stage stack lets rise with the supply. The release then read 65.7 % at 3.0 V and 77.4 % at 3.6 V, and up to 88.2 % on the 20 samples at 3.6 V. At 16 x 4 um the supply moves it by 3.5 points. The joint then sets the release, at tt_m40 and 3.0 / 3.6 V on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -146,17 +146,83 @@ We took 338, near the middle of the 50 to 90 % window. Each row is one run of ``
 
 The release bench reads the release and engage points on the extracted netlist:
 
-RELEASE_NOMINAL
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release, 3.0 V / 3.6 V
+     - Engage, 3.0 V / 3.6 V
+     - Running Q1 current
+   * - tt_m40
+     - 69.4 / 72.7 %
+     - 69.3 / 72.9 %
+     - 0.71 uA
+   * - ss_m40
+     - 69.1 / 72.0 %
+     - 68.7 / 72.2 %
+     - 0.71 uA
+   * - fs_m40
+     - 69.9 / 73.1 %
+     - 69.5 / 72.7 %
+     - 0.71 uA
+   * - tt_27
+     - 52.7 / 54.4 %
+     - 52.2 / 54.4 %
+     - 0.92 uA
+   * - ff_125
+     - 38.3 / 39.1 %
+     - 38.2 / 39.0 %
+     - 1.22 uA
+
+The tt_m40 and ss_m40 rows are from the ``signoff run`` of commit RUNCOMMIT, the others from one ``signoff sim signoff/bgr300.toml release --corner fs_m40,tt_27,ff_125 --at vdd=3.0,3.6`` on the same tree.
 
 Release and engage now lie within 0.4 points of each other, since the injection no longer reaches the branch that the comparator reads. At 125 C the dead zone ends below a quarter of the running current, so a lower release there does no harm.
 
-``make release_samples`` runs the release bench on the 20 locked samples at tt_m40 and ss_m40 on both supplies, and fails when any sample releases outside 50 to 90 %. Its report on the extracted netlist at commit 8d66a3d:
+``make release_samples`` runs the release bench on the 20 locked samples at tt_m40 and ss_m40 on both supplies, and fails when any sample releases outside 50 to 90 %. Its report on the extracted netlist follows. It ran before the change was committed, so its header names commit 7e010f3 with -dirty. The tree it ran on holds the design of commit 2c14381 and the release bench of commit 8d66a3d.
 
-RELEASE_SAMPLES
+::
+
+    Release bench on 20 mismatch samples at each corner and supply, from signoff sim
+    Run: make release_samples at commit 7e010f3-dirty
+
+    corner    vdd     least  greatest     mean    sigma  start max  outside
+                V         %         %        %   points          V    of 20
+    tt_m40    3.0   57.01/6  77.20/20    68.04     5.96   0.095/20        0
+    tt_m40    3.6  61.06/15  80.21/20    71.51     5.81   0.124/20        0
+    ss_m40    3.0   56.40/6  76.96/20    67.56     6.00   0.092/20        0
+    ss_m40    3.6  60.07/15  79.64/20    70.82     5.90   0.119/20        0
+
+    Each least, greatest and start max is followed by its sample.
+
+    Samples that release outside 50 to 90 %:
+      none
 
 On the schematic the same samples read 62.3 to 80.3 %, sigma 4.1 to 4.3 points. start at the operating point, the comparator's own output, reads at most 0.124 V, so the bypass is off on every sample.
 
-STARTUP_FIGURES
+After extraction, in the ``signoff run`` of commit RUNCOMMIT, startup_settle reads at most 36.2 us over both ramps, both supplies and the 16 locked corners, at ff_rc_high_m40, 3.0 V and the 1 us ramp. startup_settle_mismatch reads at most 33.8 us on the 40 sample runs, at ss_m40 sample 3. On the schematic, before the layout changed, the 1 us ramp read 23.4 to 31.1 us at tt_m40, ss_m40, ff_m40, ff_rc_high_m40, tt_27 and ff_125, and 23.7 to 31.0 us on the 20 samples at tt_m40 and ss_m40 on both supplies.
+
+We ran these once on the extracted netlist, outside CI. loop_held and dip are benches of signoff/bgr300.toml that no row reads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Figures
+   * - loop with start held at 1.5 V, so the bypass, the injection and the keep-alive are on
+     - ``signoff sim signoff/bgr300.toml loop_held --corner ss_m40,ff_125,tt_27,ff_rc_high_m40 --at vdd=3.0,3.6``
+     - 91.9 to 94.8 degrees and 420 to 746 kHz at 7 of 8 points, against 80.4 degrees at worst with start low. At ff_rc_high_m40 and 3.6 V see below.
+   * - 10 us supply ramp
+     - ``signoff sim signoff/bgr300.toml startup --samples 0 --at ramp=10u,100u``
+     - settles in 15.0 to 33.1 us at the 16 corners and both supplies, the worst at sf_m40 and 3.0 V
+   * - 100 us supply ramp
+     - the same run
+     - 7.5 to 19.3 us, read at the bench's 10 us step limit for ramps over 10 us
+   * - supply dip from 3.3 to 2.0 V in 1 us, 100 us at 2.0 V and back in 1 us, 200 us after start-up
+     - ``signoff sim signoff/bgr300.toml dip --corner`` with the 16 locked corners
+     - vref falls to 0.4 to 2.4 mV during the dip and settles 28.1 to 39.4 us after the supply's return, the worst at sf_125, within 0.02 mV of its value before the dip
+
+At ff_rc_high_m40 and 3.6 V with start held, the broken loop's phase climbs from DC rather than falling. It passes 180 degrees at 56 kHz, where the gain is still 23 dB, and reads -87.8 degrees, one turn up, at the unity crossing near 1 MHz, so loop::margin read 450.9 degrees. A phase that climbs from DC is the mark of a right-half-plane pole of the broken loop, where 180 degrees plus the phase is no margin, and loop::margin now refuses a phase that climbs past 90 degrees (tests/loop.test, loop.climbs). With one such pole and one counter-clockwise turn round -1 the closed loop would be stable by Nyquist's rule, and the start-up bench at that point settles in 31.4 us, but we have not found which inner loop gives the pole. The other seven points fall from DC as with start low.
 
 On the 1 ms ramp the settle figure reads 3 to 7 us in ``signoff run``, whose step limit on that ramp is 10 us, rather than 0. While the supply rises at 3 mV/us the mirror gate follows it, and the displacement current of the gate's capacitance has to come through cs_n, so it shows as an amplifier offset and holds vref about 8 mV high until the ramp ends (tt_27, 3.0 V, in a scratch deck of the startup bench at a 0.5 us step). vref then falls into its band within about 7 us.
 

@@ -67,7 +67,7 @@ test layout.port_dropped {
 } {1 {bgr300 layout: port trim3 of the schematic has no pin in the floorplan} {}}
 test layout.pin_dropped {
     layout_into [file join $scratch pin_dropped] \
-        [floorplan_edited {net qb left XQ.eb:up:first XR2.b:up} {net qb       left   XQ.eb:up:first}]
+        [floorplan_edited {net qb left XQ.eb:up:first XR2.b:up XCP.ga:down} {net qb       left   XQ.eb:up:first XCP.ga:down}]
 } {1 {bgr300 layout: pin XR2.b of net qb has no route in the floorplan} {}}
 
 # GARBLED LINES

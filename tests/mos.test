@@ -1,4 +1,5 @@
 # DIFFPAIR_CC AND MIRROR_ROW DICTS
+source tcl/check/invariants.tcl
 set refused_mos {
     diffpair_three_groups.dict    {*key pattern: 'ABCCBA' holds groups A, B, C; a diffpair_cc takes exactly A and B}
     diffpair_ring_p.dict          {*key ring: 'p' is not accepted for pfet_g5v0d10v5*accepted value is n}

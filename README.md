@@ -16,6 +16,7 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | `make sweeps` | runs the dc, tc and loop benches at every corner from 3.0 to 3.6 V in 0.1 V steps, and the startup bench at every corner at 3.0, 3.3 and 3.6 V on ramps from 1 us to 1 ms, into build/sweeps |
 | `make mc RUNS=300` | runs the trim bench through `signoff sim` at tt_27 on RUNS mismatch samples of the extracted netlist (300 by default), JOBS at once (the number of cores by default), and writes build/mc/report.txt and the histogram of the untrimmed output, build/mc/untrimmed.png |
 | `make independent` | runs trimx and tcx through `signoff sim` at tt_27 and at the worst TC corner of the last `signoff run`, and holds each bit shift within 2 % of the trim bench's and each box TC within 2 ppm/C of the tc bench's; writes build/independent/report.txt and exits 1 on a disagreement |
+| `make release_samples` | runs the release bench through `signoff sim` on the 20 locked samples at tt_m40 and ss_m40 at 3.0 and 3.6 V, writes build/release_samples/report.txt with each point's spread and the largest start at the operating point, and exits 1 when any sample releases outside 50 to 90 % |
 | `make crossings` | runs the dc, trim and fast-ramp start-up benches through `signoff sim` at each crossing of doc/crossings.rst, from signoff/crossings.toml, and writes the table to build/crossings/table.rst |
 | `make model` | runs the Verilog model's testbench in Icarus Verilog against the trimdnl bench's 64 codes at tt_27 of the last `signoff run`, and exits 1 past 0.1 LSB |
 | `make datasheet` | draws the datasheet's plots and writes its specification table into doc/figures from the last `signoff run` and the last `make mc` |
@@ -38,7 +39,7 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | diffpair_cc_n | nfet_g5v0d10v5, units of 2 x 1 um | ABAB/BABA with one ring of dummy units | da, db, ga, gb, s, vss |
 | mirror_row | pfet_g5v0d10v5, units of 15 x 20 um, cascodes of 15 x 4 um | TABBAFCFABBAT with a dummy at each end of both rows, no diode | g, cg, sa, sb, sc, sf, st, da, db, dc, df, dt, vdd |
 | mirror_row_n | nfet_g5v0d10v5, units of 10 x 20 um | ABBAABBA with a dummy at each end, diode on A | g, sa, sb, db, vss |
-| r1 | res_high_po, units of 0.69 x 2.7 um | 344 units in series, two dummies at each end | a, b, vss |
+| r1 | res_high_po, units of 0.69 x 2.7 um | 344 units in series with a pin at joint 338 from a, two dummies at each end | a, b, t338, vss |
 | r2 | res_high_po, the same unit | 33 units | a, b, vss |
 | string_low | res_high_po, the same unit | 301 units | a, b, vss |
 | string_trim | res_high_po, the same unit | 63 units with a pin at every joint | t0 to t63, vss |
@@ -52,8 +53,8 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | bias_n | nfet_g5v0d10v5, units of 10 x 20 um | CBAABC with a dummy at each end, diode on A | g, sa, sb, sc, db, dc, vss |
 | bias_p | pfet_g5v0d10v5, units of 10 x 20 um | BACAB with a dummy at each end, diode on A | g, sa, sb, sc, db, dc, vdd |
 | cs_n | nfet_g5v0d10v5, units of 10 x 5 um | AA with a dummy at each end | g, sa, da, vss |
-| comp_p | pfet_g5v0d10v5, units of 4 x 4 um | BABAB with one ring of dummy units | da, db, ga, gb, s, vdd |
-| comp_n | nfet_g5v0d10v5, units of 2 x 4 um | ABBA with a dummy at each end, diode on A | g, sa, sb, db, vss |
+| comp_p | pfet_g5v0d10v5, units of 16 x 4 um | BABAB with one ring of dummy units | da, db, ga, gb, s, vdd |
+| comp_n | nfet_g5v0d10v5, units of 4 x 8 um | ABBA with a dummy at each end, diode on A | g, sa, sb, db, vss |
 | startup_p | pfet_g5v0d10v5, units of 0.7 x 20 um | ABIJCEFGHHGFECJIBA with a dummy at each end, groups joined in series outside | g, sa to sj, da to dj (no D), vdd |
 | start_inverter | nfet_g5v0d10v5, units of 1 x 1 um | A with a dummy at each end | g, sa, da, vss |
 | inject_p | pfet_g5v0d10v5, units of 0.7 x 20 um | ABCEFGHIIHGFECBA with a dummy at each end, groups joined in series outside | g, sa to si, da to di (no D), vdd |
@@ -65,6 +66,8 @@ The project runs on a machine with Magic, netgen, ngspice, KLayout, tclsh, the s
 | por_inverter_p | pfet_g5v0d10v5, units of 2 x 0.5 um | A with a dummy at each end | g, sa, da, vdd |
 | por_hold_p | pfet_g5v0d10v5, units of 2 x 0.5 um | BAB with a dummy at each end | g, sa, sb, da, db, vdd |
 | por_clamp | nfet_g5v0d10v5, units of 2 x 0.5 um | A with a dummy at each end | g, sa, da, vss |
+| cs_bypass | nfet_g5v0d10v5, units of 2 x 0.5 um | A with a dummy at each end | g, sa, da, vss |
+| vref_discharge | nfet_g5v0d10v5, units of 1 x 4 um | A with a dummy at each end | g, sa, da, vss |
 | mim_comp | cap_mim_m3_1, 10 x 10 um | 30 units | pa, na, vss |
 
 diffpair_cc is the amplifier input pair of bgr300 (800 um2 of gate a side), mirror_row its cascoded core mirror (1,200 um2 for each core branch, 300 um2 for the output, and outputs for the amplifier's tail and the bias) and mirror_row_n the amplifier's first-stage load. diffpair_cc_n shows the pair generator on the other device.
@@ -84,11 +87,11 @@ bgr/bgr300.spice is the schematic of the reference, built only from the subcircu
 - The core is pnp8_cc with r1 across each branch and r2 in series with Q2.
 - mirror_row feeds both core branches, the output string, the amplifier's tail and the bias diode of bias_n, and its cascode gate sits on that diode. Each group's source has its own degeneration resistor, and every one drops 0.2 V.
 - The amplifier is diffpair_cc with the load mirror_row_n, then cs_n against bias_p, Miller-compensated by mim_comp. Both load groups and cs_n are degenerated by 0.12 V.
-- The start-up comparator comp_p and comp_n, fed by startup_p, drives start_inverter. While the core is off, inject_p feeds branch A and keep_switch lets a keep-alive current into the amplifier's tail.
-- On a fast supply ramp the power-on hold (por_cap, por_diode, the two inverters, por_hold_p and por_clamp) holds the mirror gate at vdd and the first stage's output at replica_n.
+- The start-up comparator comp_p and comp_n, fed by startup_p, drives start_inverter. While the core is off, inject_p feeds branch A, keep_switch lets a keep-alive current into the amplifier's tail, and cs_bypass shorts cs_n's degeneration.
+- On a fast supply ramp the power-on hold (por_cap, por_diode, the two inverters, por_hold_p, por_clamp and vref_discharge) holds the mirror gate at vdd and the first stage's output at replica_n, and empties vref.
 - The output string string_low and string_trim carries a quarter of a core branch, and trim_tree puts the selected tap on vref.
 
-The start-up compares a tap of R1a with the bottom tap of the output string, so it holds until Q1 carries most of its running share of the branch. doc/bgr300.rst gives the circuit, the layout, its figures on the schematic and after extraction, and what is open.
+The start-up compares qb with a joint of R1b near node b, so it holds until Q2 carries most of its running share of branch B. Branch B carries neither the output load nor the injection. doc/bgr300.rst gives the circuit, the layout, its figures on the schematic and after extraction, and what is open.
 
 The released views of bgr300 are committed beside the schematic, and doc/datasheet.rst gives the ports, the specification with each row's figure after extraction, the trim procedure and the plots.
 
@@ -109,7 +112,9 @@ The released views of bgr300 are committed beside the schematic, and doc/datashe
 | loop | benches/loop.tcl, two ac runs on a copy of the netlist broken at the gate of cs_n (Middlebrook's double injection), with tcl/bench/loop.tcl | pm_deg (least over the unity crossings), gain_db (a minus b to the mirror gate at 0.1 Hz), and ugf_khz, crossings, stage1_db and stage2_db, judged by no row |
 | trimx | benches/trimx.tcl with tcl/crosscheck, one deck and one op from scratch for code 32 and for each single flip, sharing no code with the trim bench | code32_mv and shift0_mv to shift5_mv, judged by no row |
 | tcx | benches/tcx.tcl with tcl/crosscheck, one deck and one op from scratch at each of -40, -15, 0, 27, 55, 85, 110 and 125 C, at 3.0 and 3.6 V in one run | box_3v0_ppm, box_3v6_ppm and vref at each point, judged by no row |
-| release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua |
+| release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua, running_start_v (the comparator's output at the operating point, judged by no row) |
+| loop_held | benches/loop.tcl held, the loop bench with start held at 1.5 V | the loop bench's figures, judged by no row |
+| dip | benches/dip.tcl, a supply dip from the corner's supply to 2.0 V and back after start-up | before_mv, lowest_mv, settle_us after the return, final_mv, judged by no row |
 
 Every row is judged on the netlist that signoff extracts from the layout. signoff/pending lists each row that is missed there, with its figure. The loop gain stands as a stretch row held by a goal, since the pending list takes no new spec rows.
 
