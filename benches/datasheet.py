@@ -85,7 +85,7 @@ def trim_transfer(run, picture, title):
 def startup_waves(run, picture, title):
     figure, panels = plt.subplots(1, 2, figsize=(8.0, 3.6))
     for axes, ramp, scale, unit in zip(panels, ["1u", "1m"], [1e6, 1e3], ["us", "ms"]):
-        for corner, vdd in [("tt_27", "3.0"), ("tt_27", "3.6"), ("tt_m40", "3.6"), ("ss_m40", "3.0")]:
+        for corner, vdd in [("tt_27", "3.0"), ("tt_27", "3.6"), ("ff_rc_high_m40", "3.0"), ("ss_m40", "3.0")]:
             path = os.path.join(run, "spec", "startup", f"{corner}_ramp_{ramp}_vdd_{vdd}", "startup.txt")
             rows = read_columns(path, 2, 10)
             axes.plot([row[0] * scale for row in rows], [row[1] * 1e3 for row in rows], linewidth=0.9,

@@ -174,7 +174,7 @@ The release bench reads the release and engage points on the extracted netlist:
      - 38.2 / 39.0 %
      - 1.22 uA
 
-The tt_m40 and ss_m40 rows are from the ``signoff run`` of commit RUNCOMMIT, the others from one ``signoff sim signoff/bgr300.toml release --corner fs_m40,tt_27,ff_125 --at vdd=3.0,3.6`` on the same tree.
+The tt_m40 and ss_m40 rows are from the ``signoff run`` of commit f67bcfe, the others from one ``signoff sim signoff/bgr300.toml release --corner fs_m40,tt_27,ff_125 --at vdd=3.0,3.6`` on the same tree.
 
 Release and engage now lie within 0.4 points of each other, since the injection no longer reaches the branch that the comparator reads. At 125 C the dead zone ends below a quarter of the running current, so a lower release there does no harm.
 
@@ -199,7 +199,7 @@ Release and engage now lie within 0.4 points of each other, since the injection 
 
 On the schematic the same samples read 62.3 to 80.3 %, sigma 4.1 to 4.3 points. start at the operating point, the comparator's own output, reads at most 0.124 V, so the bypass is off on every sample.
 
-After extraction, in the ``signoff run`` of commit RUNCOMMIT, startup_settle reads at most 36.2 us over both ramps, both supplies and the 16 locked corners, at ff_rc_high_m40, 3.0 V and the 1 us ramp. startup_settle_mismatch reads at most 33.8 us on the 40 sample runs, at ss_m40 sample 3. On the schematic, before the layout changed, the 1 us ramp read 23.4 to 31.1 us at tt_m40, ss_m40, ff_m40, ff_rc_high_m40, tt_27 and ff_125, and 23.7 to 31.0 us on the 20 samples at tt_m40 and ss_m40 on both supplies.
+After extraction, in the ``signoff run`` of commit f67bcfe, startup_settle reads at most 36.2 us over both ramps, both supplies and the 16 locked corners, at ff_rc_high_m40, 3.0 V and the 1 us ramp. startup_settle_mismatch reads at most 33.8 us on the 40 sample runs, at ss_m40 sample 3. On the schematic, before the layout changed, the 1 us ramp read 23.4 to 31.1 us at tt_m40, ss_m40, ff_m40, ff_rc_high_m40, tt_27 and ff_125, and 23.7 to 31.0 us on the 20 samples at tt_m40 and ss_m40 on both supplies.
 
 We ran these once on the extracted netlist, outside CI. loop_held and dip are benches of signoff/bgr300.toml that no row reads.
 
@@ -338,7 +338,7 @@ The supply current rose from 9.3 to 11.5 uA at tt_27 and 3.6 V with this start-u
 Figures after extraction
 ------------------------
 
-From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the commit that moved the untrimmed points at 3.0 and 3.6 V into the trim bench's second run, every row judged on the extracted netlist, beside the schematic's figures of the table above:
+From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commit f67bcfe, every row judged on the extracted netlist, beside the schematic's figures of the table above. The start-up and release rows' schematic figures are those of the present start-up, from ``signoff sim signoff/bgr300.toml startup release --schematic`` on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -350,11 +350,11 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the c
    * - untrimmed_sigma_3v0, untrimmed_sigma_3v6
      - at most 4 mV
      - 2.30 mV
-     - 2.74 mV over 40 samples at tt_27
+     - 2.22 mV over 40 samples at tt_27
    * - trimmed_error
      - -1 to 1 mV
      - 0.54 mV
-     - -0.63 mV at tt_27 sample 8
+     - -0.79 mV at tt_27 sample 9
    * - trimmed_error_corners
      - -1 to 1 mV
      - -0.44 mV
@@ -366,51 +366,51 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the c
    * - tc_box
      - at most 60 ppm/C
      - 37.7 ppm/C
-     - 48.7 ppm/C at ff_27 and 3.0 V
+     - 48.8 ppm/C at ff_27 and 3.0 V
    * - line_regulation
      - at most 1 mV
      - 0.093 mV
-     - 0.093 mV at ff_125 and 3.0 V
+     - 0.097 mV at ff_rc_high_m40 and 3.0 V
    * - supply_current_typical
      - at most 20 uA
      - 11.5 uA
-     - 11.5 uA at tt_27 and 3.6 V
+     - 11.4 uA at tt_27 and 3.6 V
    * - supply_current_worst
      - at most 30 uA
      - 12.2 uA
-     - 12.2 uA at fs_m40 and 3.6 V
+     - 12.0 uA at fs_m40 and 3.6 V
    * - startup_settle
      - at most 50 us
-     - 38.0 us
-     - 53.2 us at tt_m40, 3.6 V, 1 us ramp, missed at 4 of 60 points
+     - 31.2 us
+     - 36.2 us at ff_rc_high_m40, 3.0 V, 1 us ramp
    * - startup_not_stuck
      - at least 250 mV
      - 299.4 mV
-     - 299.0 mV at sf_125
+     - 298.9 mV at sf_125
    * - startup_settle_mismatch
      - at most 50 us
-     - 33.9 us
-     - 52.1 us at ss_m40 sample 20, missed on 3 of 40
+     - 31.0 us
+     - 33.8 us at ss_m40 sample 3
    * - startup_not_stuck_mismatch
      - at least 250 mV
-     - 295.7 mV
-     - 295.1 mV at tt_m40 sample 19
+     - 295.0 mV
+     - 297.0 mV at tt_m40 sample 2
    * - startup_settle_mismatch_1m (own)
      - at most 50 us
-     - 5 us
-     - 5.6 us at tt_m40 sample 12
+     - 5.3 us
+     - 6.6 us at ss_m40 sample 1
    * - trim_bit_weight
      - at most 0.5 LSB
      - 0.0089 LSB
-     - 0.0099 LSB at ss_27
+     - 0.0122 LSB at fs_27
    * - trim_dnl_low, trim_dnl_high
      - -0.5 to 0.5 LSB
      - -0.002 and 0.0007 LSB
-     - -0.0033 and 0.0015 LSB at ff_27
+     - -0.0032 and 0.0014 LSB at ff_27
    * - loop_phase_margin (own)
      - at least 45 degrees
      - 83.1 degrees
-     - 80.8 degrees at ss_m40 and 3.0 V
+     - 80.4 degrees at ss_m40 and 3.0 V
    * - loop_gain (own, stretch)
      - at least 80 dB
      - 53.9 dB, missed
@@ -418,19 +418,19 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of the c
    * - dc_vref, dc_core_current (own)
      - 280 to 320 mV, at least 1.5 uA
      - met
-     - 298.95 to 301.81 mV, 1.996 uA
+     - 298.94 to 301.81 mV, 1.996 uA at least
    * - dc_cs_headroom, dc_load_headroom (own)
      - at least 0 mV
      - 285 and 213 mV
      - 285 and 213 mV
    * - release_point (own)
-     - at least 50 %
-     - 69.4 %
-     - 73.0 % at tt_m40 and 3.0 V
+     - 50 to 90 %
+     - 68.5 to 72.6 %
+     - 69.1 to 72.7 %, least at ss_m40 and 3.0 V
    * - psrr_1k (stretch)
      - at least 50 dB
      - 33.4 dB, missed
-     - 32.4 dB at sf_125 and 3.0 V, missed
+     - 32.5 dB at sf_125 and 3.6 V, missed
    * - noise_01_10 (stretch)
      - at most 10 uV rms
      - 51.3 uV rms, missed
@@ -446,44 +446,17 @@ What moved, and why
 A figure that moved by more than a tenth of its margin between the schematic and the extraction has its cause here. We found each cause by editing a copy of the extracted netlist of one run and running its deck again by hand.
 
 - tc_box, 37.7 to 48.7 ppm/C. The extraction gives every device its drain and source areas, which the cells' subcircuits leave out, and at 125 C the junction leakage of the trim tree's diffusions on the taps and on vref pulls vref down by 1.9 mV at ff_27 and 3.0 V. With the tree's areas removed from the extracted netlist, vref at 125 C comes back to 301.0 mV, the schematic's figure. Wiring capacitance plays no part in a dc sweep.
-- startup_settle, 38.0 to 53.2 us, missed, and startup_settle_mismatch, 33.9 to 52.1 us, missed. On the 1 us ramp the comparator raises start about 10 us after the ramp, the injection drives vref to about 490 mV, and on the undershoot that follows vref falls to about 73 % of its running value, where the comparator engages a second time. The core then settles near 55 us. At ff_m40 and 3.6 V the extracted netlist settles at 53.7 us in a scratch run, at 42.2 us with every wiring capacitor removed, and at 49.5 us with only those on gate and x removed. Each group of nets we took out moved it by 1 to 4 us, and taking out the start-up nets' capacitors made it slower, 62.5 us, so no single net carries the delay. The attempts we made on that netlist are below.
-- loop_phase_margin, 83.1 to 80.8 degrees at ss_m40 and 3.0 V, and 78.4 degrees on the first layout, before replica_n and por_clamp moved beside the amplifier and took 62 fF off x. The wiring on gate and x does it, 788 and 638 fF of which 382 fF lies between the two. The loop bench on that netlist reads 88.3 degrees without the capacitors on those two nets and 83.6 degrees without any wiring capacitor.
-- untrimmed_sigma, 2.30 to 2.74 mV, and trimmed_error, 0.54 to -0.63 mV. The mismatch draw of a sample depends on the order of the devices in the netlist, and the extracted netlist numbers them anew. The first layout, before replica_n and por_clamp moved beside the amplifier, read 2.30 mV on its 40 samples, the schematic's figure to 0.03 %, yet its sample 37 read 304.28 mV untrimmed against 300.00 mV on the schematic. Moving two cells renumbered the devices again and gave 2.74 mV. The 40 samples are thus another draw each time, and the sample sigma of 40 draws spreads by about 11 % on its own.
-- release_point, 69.4 to 72.4 %. Run by hand at ss_m40 and 3.6 V, the schematic now reads 77.4 % and the extracted netlist 76.2 %, and 77.2 % with its wiring capacitors removed. The earlier 69.4 % came from the schematic under the sparse solver, before signoff ran every simulation with KLU, so most of the move is the bench's sensitivity to the step in Q1's current where the injection switches off (tests/misses, release.kit.release_pct), not the layout.
+- startup_settle, 31.2 to 36.2 us at ff_rc_high_m40, 3.0 V and the 1 us ramp, and startup_settle_mismatch, 31.0 to 33.8 us. With its 8,561 wiring capacitors taken out of a copy of that run's extracted netlist, the point reads 33.3 us, so the wiring gives 2.9 us of the move and the rest of the extraction, where the devices carry the drain and source areas that the cells' subcircuits leave out, the other 2.1 us. The comparator that read R1a moved from 38.0 to 53.2 us, and Earlier start-up designs gives why.
+- loop_phase_margin, 83.1 to 80.4 degrees at ss_m40 and 3.0 V, and 78.4 degrees on the first layout, before replica_n and por_clamp moved beside the amplifier and took 62 fF off x. The wiring on gate and x does it, 788 and 638 fF of which 382 fF lies between the two. The loop bench on that netlist reads 88.3 degrees without the capacitors on those two nets and 83.6 degrees without any wiring capacitor.
+- untrimmed_sigma, 2.30 to 2.22 mV, and trimmed_error, 0.54 to -0.79 mV. The mismatch draw of a sample depends on the order of the devices in the netlist, and the extracted netlist numbers them anew. The first layout, before replica_n and por_clamp moved beside the amplifier, read 2.30 mV on its 40 samples, the schematic's figure to 0.03 %, yet its sample 37 read 304.28 mV untrimmed against 300.00 mV on the schematic. Moving two cells renumbered the devices again and gave 2.74 mV, and the start-up cells of the present layout give 2.22 mV. The 40 samples are thus another draw each time, and the sample sigma of 40 draws spreads by about 11 % on its own.
+- release_point, 68.5 to 72.6 % on the schematic and 69.1 to 72.7 % after extraction, moved by under a point. On the 20 locked samples the spread widened from 62.3 to 80.3 % on the schematic to 56.4 to 80.2 % after extraction, since the extracted netlist numbers the devices anew and so draws other samples.
 
 The other rows moved by less than a tenth of their margin.
-
-Start-up attempts after extraction
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Each attempt edited the extracted netlist of ff_m40, 3.6 V and the 1 us ramp, where the run read 53.7 us:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Change
-     - Settle, us
-   * - none
-     - 53.7
-   * - every wiring capacitor removed
-     - 42.2
-   * - Miller capacitor 10 units smaller
-     - 89.2
-   * - Miller capacitor 15 units smaller
-     - stuck at 381 mV
-   * - Miller capacitor 6 units larger
-     - 54.5
-   * - comparator tail of three stages, then two
-     - 52.5, 51.7
-   * - injection of six stages, then four
-     - 56.2, 55.2
-
-None reaches 50 us with margin. What is left is the second engagement on the undershoot, which needs either an engage point below the undershoot or less overshoot. The first would have to stay above the partial-current states that the release row guards. This stays open in signoff/pending.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-``signoff run`` plants seven faults on every run, each from a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Each entry names the cheapest row that catches it, and signoff checks that the row passes without the fault. The figures are from the run of the commit that added the three faults below, on the extracted netlist of each faulted copy:
+``signoff run`` plants eight faults on every run, each from a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Each entry names the cheapest row that catches it, and signoff checks that the row passes without the fault. The eighth, lef_not_rebuilt, widens the channel gap in a copy and must fail the rebuilt check, which it did in the run of commit f67bcfe. The figures below are from the run of the commit that added the three faults, on the extracted netlist of each faulted copy, but for no_startup's:
 
 .. list-table::
    :header-rows: 1
@@ -514,10 +487,10 @@ Planted faults
      - 0.995 to 1.002 LSB, 5 of 5 corners over 0.5
      - 0.008 to 0.010 LSB
    * - no_startup
-     - the comparator, its inverter and the injection left out of schematic and floorplan, startb pulled high by startup_p alone
+     - the comparator, its inverter, the injection and cs_bypass left out of schematic and floorplan, startb pulled high by startup_p alone
      - spec:startup_not_stuck
-     - 0.43 mV at ss_m40, 3.0 V and the 1 us ramp, 35 of 60 points under 250 mV
-     - 298.95 mV at worst
+     - 0.42 mV at ss_m40, 3.0 V and the 1 us ramp, 38 of 64 points under 250 mV
+     - 298.94 mV at worst
    * - unit_off_centroid
      - the placement code moves one Q2 unit after the dict check
      - ``make check``, FAIL pnp8_cc centroid
@@ -533,14 +506,14 @@ The trim bench's figures under each fault, read from the faulted copies' run fol
 
 - Under pnp_ratio_6 the trim picks code 54 at every 27 C corner and the trimmed error reads 0.10 to 0.47 mV, inside the +/-1 mV of trimmed_error_corners, as the architecture expects. The trim takes the 20 mV that the ratio loses, so only the untrimmed and TC rows catch the fault. On the 40 mismatch samples at tt_27, in a ``signoff sim`` of the trim bench on a patched copy, trimmed_error reads -0.53 to 0.46 mV and the untrimmed sigma 2.76 mV, so the sigma rows do not catch it either.
 - Under trim_tap_short code 33 gives the output of code 32, so bit 0 has no shift of its own, and the LSB from the 64-code span keeps the figure finite. The trimmed error then reads 1.12 to 1.81 mV at the 27 C corners, since the pick takes bit 0 at its binary weight.
-- Without the start-up every point on the 1 us ramp stays near zero, at 0.43 to 1.58 mV, while 25 of the 30 points on the 1 ms ramp start on their own. The five that stay are at 3.0 V, four of them at -40 C and the fifth at ss_27.
+- Without the start-up every one of the 32 points on the 1 us ramp stays near zero, while 26 of the 32 points on the 1 ms ramp start on their own. The six that stay are at 3.0 V, five of them at -40 C, ff_rc_high_m40 among them, and the sixth at ss_27. These no_startup figures are from the run of commit 8d66a3d, and the others of this table from the run of the commit that added the three faults.
 
 The faulted copies' benches, summed from their run folders' file times while they shared the cores with the main run, took 12.9 minutes for no_startup's 60 start-up runs, 4.1 for the tc bench under pnp_ratio_6 and 4.1 and 4.0 for the trim bench at five corners under pnp_ratio_6 and trim_tap_short. The faulted copies' builds, extractions and the two LVS runs of every cell add about 2 minutes.
 
 Run time
 ~~~~~~~~
 
-``signoff run -j 2`` on the tree of commit cbe3a0c, two runs at a time as on the 2-core CI machine, took 58.9 CPU minutes (3,404 s user and 128 s system, from ``/usr/bin/time``) and 31.3 minutes. With eight runs at a time on this machine's 8 cores the same configuration read 77.9 and 80.8 CPU minutes on two runs, since eight ngspice runs slow one another, so the CPU figure depends on how many run at once. The benches' share, summed from each run folder's file times in the run of two at a time:
+``signoff run -j 2`` on the tree of commit f67bcfe in a clean clone, two runs at a time as on the 2-core CI machine, took 71.3 CPU minutes (4,138 s user and 140 s system, from ``/usr/bin/time``) and 37.9 minutes. A ``make mc`` of 300 samples ran six runs at a time on the same 8 cores for most of it, and eight ngspice runs at once slow one another, so the figure is high by an amount we did not measure. The same configuration before the corner ff_rc_high_m40 and the present start-up, on the tree of commit cbe3a0c with the machine otherwise quiet, took 58.9 CPU minutes. The benches' share, summed from each run folder's file times in the run of commit f67bcfe:
 
 .. list-table::
    :header-rows: 1
@@ -550,53 +523,52 @@ Run time
      - Minutes
      - Slowest run, s
    * - startup
-     - 140
-     - 14.3
-     - 11.3
+     - 144
+     - 17.0
+     - 12.7
    * - trim
      - 45
-     - 15.5
-     - 58.3
+     - 18.8
+     - 63.5
    * - dc
-     - 30
-     - 5.6
-     - 12.7
+     - 32
+     - 6.0
+     - 13.3
    * - tc
      - 10
-     - 1.6
-     - 11.4
+     - 1.7
+     - 12.8
    * - trimdnl
      - 5
-     - 3.4
-     - 44.9
+     - 4.2
+     - 56.9
    * - loop
-     - 30
-     - 2.9
-     - 7.8
+     - 32
+     - 4.2
+     - 10.3
    * - release
      - 4
-     - 1.8
-     - 29.9
+     - 2.3
+     - 37.4
    * - startup under no_startup
-     - 60
-     - 10.6
-     - 19.5
+     - 64
+     - 13.7
+     - 22.8
    * - tc under pnp_ratio_6
      - 10
-     - 3.4
-     - 38.6
+     - 3.8
+     - 29.4
    * - trim under pnp_ratio_6 and trim_tap_short
      - 10
-     - 6.1
-     - 45.8
+     - 8.8
+     - 62.5
 
-Two changes in this issue made room for the faults:
+The locked corner ff_rc_high_m40 added 4 start-up runs, 2 dc and 2 loop runs, and 4 start-up runs under no_startup.
+
+Earlier changes made room for the faults and for the layout:
 
 - The tc bench walks its eleven temperatures as operating points, each started from the nodesets of the one before, in place of a dc sweep that signoff's HSPICE compatibility mode solves from scratch at every point. At tt_27 and 3.0 V it reads 47.784 against 47.789 ppm/C and runs in 15.6 s against 30.1 s. The faulted copy of pnp_ratio_6 runs it again.
 - The start-up bench gives the 1 ms ramp a step limit of 10 us, which took its run from about 10 s to about 5 s. A step limit of 3 or 4 us on the 1 us ramp moved its settle time by up to 3.4 us at three slow points, so that ramp keeps 2 us.
-
-The first run with the layout took 98 CPU minutes. Three changes brought it under the 80 minutes of the budget, none of them a row, a corner or a sample:
-
 - Every ngspice run reads the netlist in about 10 s, its kit models and 2,500 devices, and under signoff's HSPICE compatibility mode every op and every point of a dc sweep solves from scratch, in 1,200 to 2,000 Newton iterations. trimdnl's 64-code dc sweep took 4 CPU minutes a corner. It now reads the 64 codes from one transient with a 40 us hold a code, 12 time constants of vref. At tt_27 its values lie within 0.7 uV of the sweep's, and tests/sweep.test holds a stand-in of the string and tree to 2 uV against one op per code.
 - The trim bench read eleven ops in its first run. It now reads the untrimmed op and then codes 32, 0, 63 and each bit flipped from one transient in the same deck, and the untrimmed points at 3.0 and 3.6 V in the second run. Sample 37 at tt_27 gives the same untrimmed output, code and trimmed error as before and a bit-weight error of 0.1254 against 0.1234 LSB, in 22 s against 49 s.
 - Every simulation runs on KLU, which took 14 % off a start-up run. The dc bench goes back to the sparse solver, since the kit's noise analysis does not run under KLU.
@@ -606,7 +578,7 @@ The bench minutes are about three times each bench's slowest run on a quiet mach
 Monte Carlo
 -----------
 
-``make mc RUNS=300`` at commit 27bb34d ran the trim bench at tt_27 on 300 mismatch samples of the extracted netlist, in 117 CPU minutes (15.6 minutes on 8 cores). Its report and the histogram of the untrimmed output, build/mc/report.txt and build/mc/untrimmed.png, name that run:
+``make mc RUNS=300 JOBS=6`` at commit 8842818 ran the trim bench at tt_27 on 300 mismatch samples of the extracted netlist with the present start-up, six runs at a time while the timed ``signoff run -j 2`` shared the machine, so we give no CPU figure for it. Its report and the histogram of the untrimmed output, build/mc/report.txt and build/mc/untrimmed.png, name that run:
 
 .. list-table::
    :header-rows: 1
@@ -615,22 +587,22 @@ Monte Carlo
      - 300 samples
      - 40 samples, ``signoff run``
    * - untrimmed sigma at 3.0 V
-     - 2.48 mV
-     - 2.74 mV
+     - 2.28 mV
+     - 2.22 mV
    * - untrimmed sigma at 3.6 V
-     - 2.48 mV
-     - 2.74 mV
+     - 2.28 mV
+     - 2.22 mV
    * - mean untrimmed output at 3.3 V
-     - 301.64 mV
+     - 301.50 mV
      - not reported
    * - worst trimmed error
-     - -0.87 mV (sample 250)
-     - -0.63 mV (sample 8)
+     - -0.94 mV (sample 192)
+     - -0.79 mV (sample 9)
    * - samples outside +/-1 mV after trim
      - 0 of 300
      - 0 of 40
 
-The histogram's 1 mV bins run from 294 to 309 mV with 51 samples in the fullest, 301 to 302 mV. The 40-sample figure lies 10 % above the 300-sample one, inside the 11 % spread of a 40-sample sigma. On the schematic before the layout, 300 samples read 2.47 mV.
+The histogram's 1 mV bins run from 294 to 309 mV with 55 samples in the fullest, 301 to 302 mV. The 40-sample figure lies 3 % under the 300-sample one, inside the 11 % spread of a 40-sample sigma. The run of commit 27bb34d, before the present start-up cells renumbered the devices, read 2.48 mV on 300 samples, and the schematic before the layout 2.47 mV. The 300 draws are other draws each time the devices are renumbered, and the sigma of 300 draws spreads by about 4 % on its own, so the move of 8 % is about two of those spreads. At the operating point the start-up cells draw no current from the core but their gates' leakage, so we read the move as another draw, and did not test that further.
 
 Independent benches
 -------------------
@@ -740,6 +712,6 @@ These figures are from the degeneration alone, before the present start-up and c
 Open items
 ----------
 
-- startup_settle and startup_settle_mismatch are missed after extraction, at 53.2 and 52.1 us against 50 us, on the 1 us ramp. The section on what moved gives the cause and the attempts. The crossings study reads up to 79.6 us at ff with high resistors and capacitors (doc/crossings.rst).
-- loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.093 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
+- The over-temperature rows of the locked limits are not measured, since ot is not built yet. The broken loop with start held high has a right-half-plane pole at ff_rc_high_m40 and 3.6 V, whose source we have not found (Start-up).
+- loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.097 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
 - The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 315,240 um2.

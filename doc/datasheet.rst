@@ -1,7 +1,7 @@
 bgr300 datasheet
 ================
 
-bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The block is 539.6 x 584.2 um and draws 10 to 12.2 uA over the corners.
+bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The block is 539.6 x 584.2 um and draws 9.9 to 12.0 uA over the corners.
 
 Release 1 is not cut yet. Every row below is judged on the netlist extracted from the layout, and the rows still missed stand in signoff/pending.
 
@@ -68,9 +68,9 @@ The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's or
 Specification
 -------------
 
-Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run`` at commit 4bb222d in a clean-clone run of ``.ci/run``. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them. ``make datasheet_check``, in ``make test``, fails when the last ``signoff run`` gives any other figure or row.
+Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run -j 2`` at commit f67bcfe in a clean clone. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them. ``make datasheet_check``, in ``make test``, fails when the last ``signoff run`` gives any other figure or row.
 
-Two binding rows are missed. startup_settle and startup_settle_mismatch read 53.2 and 52.1 us against 50 us on the 1 us supply ramp, where the comparator engages a second time on the undershoot (doc/bgr300.rst, start-up attempts). Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending beside the two start-up rows.
+Every binding row is met. Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending. The over-temperature rows are not measured, since ot is not built yet, and stand in signoff/pending too.
 
 The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref, so the direct reading at vref is not a valid figure and the dc bench prints it apart, judged by no row.
 
@@ -103,7 +103,7 @@ benches/datasheet.py draws these from the run folders of the signoff run that th
 
 .. figure:: figures/startup.png
 
-   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies, at tt_m40 with 3.6 V, the slowest point of the corners at 53.2 us, and at ss_m40 with 3.0 V, the corner of the slowest mismatch sample.
+   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies, at ff_rc_high_m40 with 3.0 V, the slowest point of the corners at 36.2 us, and at ss_m40 with 3.0 V, the corner of the slowest mismatch sample.
 
 .. figure:: figures/mc.png
 
