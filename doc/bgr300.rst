@@ -74,7 +74,7 @@ The rows, from the bottom of the block up:
      - vss
      - trim_tree
 
-The core's axis is x = 250 um of the cell area. pnp8_cc, R1a, R1b, R2, diffpair_cc and mirror_row are centred on it, R1b and the load's degeneration B are mirror images of R1a and A, and a and b leave R1a and R1b at opposite ends. The cells themselves are not symmetric about the axis: pnp8_cc brings Q1 and Q2 out on two stacked metal3 bars, and the pair and the mirror keep their pin trunks at their right side. So a and b are drawn on the same layers but not as mirror images. In the extraction a carries 380 fF of wiring and b 356 fF, 6.5 % apart (doc/wiring.rst).
+The core's axis is x = 250 um of the cell area. pnp8_cc, R1a, R1b, R2, diffpair_cc and mirror_row are centred on it, R1b and the load's degeneration B are mirror images of R1a and A, and a and b leave R1a and R1b at opposite ends. The cells themselves are not symmetric about the axis: pnp8_cc brings Q1 and Q2 out on two stacked metal3 bars, and the pair and the mirror keep their pin trunks at their right side. So a and b are drawn on the same layers but not as mirror images. In the extraction a carries 379 fF of wiring and b 355 fF, 6.4 % apart (doc/wiring.rst).
 
 The string's taps t1 to t61 run straight up to the tree. Taps t0 and t62 sit 0.145 um from t1 and t63, too close for two metal3 legs side by side, so they leave the string downwards and come round a column.
 

@@ -21,29 +21,30 @@ tests/wiring.test holds the report to totals worked by hand on a small netlist, 
 Present layout
 --------------
 
-``make wiring`` on the present layout gave this report:
+``make wiring`` on the present layout, at commit 750261b, gave this report:
 
 .. code-block:: text
 
    Wiring capacitance from build/extracted/bgr300.spice
 
    net     wiring fF  largest partners in fF
-   gate      788.042  x 382.250, vdd 163.570, vss 49.483
-   x         637.719  gate 382.250, vss 102.340, load 49.955
-   vref        4.541  vss 1.336, trim5 0.659, xtree_trimb5 0.573
-   a         380.372  vdd 108.540, vss 63.303, b 52.389
-   b         356.282  vdd 104.640, vss 56.429, a 52.389
+   gate      790.522  x 382.310, vdd 163.510, nb 46.581
+   x         640.575  gate 382.310, vss 101.760, qb 56.716
+   vref       23.887  vss 10.505, por2 9.838, trim5 0.659
+   a         378.573  vdd 108.540, vss 64.262, b 52.389
+   b         355.194  vdd 104.640, vss 57.979, a 52.389
 
    figure                                          value  unit
-   vref wiring plus the 5 pF load               5004.541  fF
+   vref wiring plus the 5 pF load               5023.887  fF
    vref settle budget, total under             17000.000  fF
-   vref margin                                 11995.459  fF
+   vref margin                                 11976.113  fF
    vref settle budget                                met
-   a less b, of the mean of a and b                6.540  %
+   a less b, of the mean of a and b                6.372  %
 
-- vref's wiring is small beside its load, so the budget is met with most of it to spare.
+- vref's wiring is small beside its load, so the budget is met with most of it to spare. Since vref_discharge sits left of the tree in the top row, vref also runs on a metal4 track in the channel above that row, beside por2, which adds about 19 fF, 9.8 fF of it to por2.
 - Of the capacitance between gate and x, 323.2 fF lies inside mim_comp, between its plates outside the MIM dielectric, as signoff's extraction of mim_comp alone shows. It adds to the Miller capacitance of the 30 units.
-- a and b are not drawn alike. Beyond their totals, their neighbours differ. a runs beside the injection's last node inject7 with 30.4 fF and beside keep with 21.8 fF, and b beside gate and x with 38.9 and 33.1 fF.
+- x now couples 56.7 fF to qb, whose track runs up to comp_p in the pair row. The loop bench reads 80.4 degrees at ss_m40 and 3.0 V with it, against 80.8 before.
+- a and b are not drawn alike. Beyond their totals, their neighbours differ. On the layout before the present start-up, a ran beside the injection's last node inject7 with 30.4 fF and beside keep with 21.8 fF, and b beside gate and x with 38.9 and 33.1 fF. We have not read these partners again.
 
 Hand check of vref
 ------------------
@@ -72,7 +73,7 @@ The kit gives metal3 an area capacitance of 12.37 aF/um2 and a fringe of 40.99 a
      - 460.4 aF
      - 1.000
 
-The hand figure and the extracted total differ by a factor of 7, far more than 1.5. The metal3 wire is only a small part of the net, and most of vref lies inside the tree.
+The hand check below was made on the layout before vref_discharge, when vref's total read 4.541 fF. The riser and the leg it covers did not change. The hand figure and that total differ by a factor of 7, far more than 1.5. The metal3 wire is only a small part of the net, and most of vref lies inside the tree.
 
 - vref includes the tree's output node, a metal1 strap of 1.3 x 10.3 um over the drains of the last mux, with 2.24 um2 of local interconnect and a metal2 landing. The node of vref in signoff's flat extraction holds exactly the hand's metal3, 4.002 um2 and 14.54 um of edge, beside these.
 - The strap crosses the metal2 gate tracks of every level, which run the full width of the tree. Its couplings to trim1 to trim5 (1.264 fF), to their complements xtree_trimb1 to xtree_trimb5 (1.195 fF), to the inputs of the last mux xtree_l5_0 and xtree_l5_1 (0.601 fF) and to vdd (0.145 fF) make up 3.204 fF of the total. The rest goes to vss.
