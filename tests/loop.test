@@ -96,15 +96,15 @@ test loop.break.no_subcircuit {loop::break_netlist "* nothing\n" bgr300 cs_n x x
 
 # WHOLE BENCH ON A STAND-IN
 # tests/cases/spice/standin_loop.sp gives 782.0 kHz, 51.83 degrees and 120 dB by hand
-proc loop_bench {standin} {
+proc loop_bench {standin {argument {}}} {
     global env
-    set folder [file join build tests loop $standin]
+    set folder [file join build tests loop $standin$argument]
     file delete -force $folder
     file mkdir $folder
     set saved [array get env SIGNOFF_*]
     array set env [list SIGNOFF_NETLIST [case spice/$standin.sp] SIGNOFF_HEADER [case spice/standin_header.sp] \
         SIGNOFF_DIR $folder SIGNOFF_VDD 3.3]
-    set code [catch {exec tclsh benches/loop.tcl 2> [file join $folder stderr.txt]} output]
+    set code [catch {exec tclsh benches/loop.tcl {*}$argument 2> [file join $folder stderr.txt]} output]
     array unset env SIGNOFF_*
     array set env $saved
     if {$code} {
@@ -129,3 +129,17 @@ if {[catch {loop_bench standin_loop} values]} {
     test loop.bench.gain_db [list near $gain 120.0 0.01] 1
 }
 test loop.bench.no_net {loop_bench standin_no_x} {loop: net x is missing from bgr300} error
+
+# With start held, tests/cases/spice/standin_loop_held.sp doubles the first stage's gain, so the
+# loop gain is 2e4 with both poles: 126.02 dB, 1243 kHz and 38.67 degrees by hand. Without the
+# hold the same stand-in gives the figures of the first.
+if {[catch {loop_bench standin_loop_held held} values]} {
+    test loop.held.runs [list error $values] {}
+} else {
+    lassign $values margin unity crossings gain
+    test loop.held.pm_deg [list near $margin 38.67 0.05] 1
+    test loop.held.ugf_khz [list near $unity 1243.0 1.3] 1
+    test loop.held.gain_db [list near $gain 126.02 0.01] 1
+}
+test loop.held.released {near [lindex [loop_bench standin_loop_held] 0] 51.83 0.05} 1
+test loop.held.argument {loop_bench standin_loop hold} {loop: the argument is 'hold', not held or nothing} error

@@ -34,3 +34,39 @@ test settle.missing {settle::read_wave [case spice/none.txt]} {*cannot read the 
 test settle.garbled {settle::read_wave [case spice/values.txt]} {*garbled line*} error
 test settle.garbled_line_number {settle::read_wave [case spice/wave_truncated.txt]} {*wave_truncated.txt:4: garbled line ' 7e-04'} error
 test settle.read {settle::read_wave [case spice/wave.txt]} {0.0 0.0 1e-06 0.3 0.001 0.3}
+
+# DIP BENCH
+# tests/cases/spice/standin_dip.sp, by hand: 300.0 mV before the dip and 181.82 mV at its end, 10
+# time constants after the fall. The 1 us return ramp leaves the output 5.72 mV above 181.82 mV,
+# since it lags a ramp by 10 us (1 - e^-0.1), and the 112.47 mV left fall into the 3.0 mV band
+# in 10 us ln(112.47 / 3.0), 36.24 us. The bench reads the last point outside the band, so it may
+# read up to one 2 us step early.
+proc dip_bench {} {
+    global env
+    set folder [file join build tests dip]
+    file delete -force $folder
+    file mkdir $folder
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_NETLIST [case spice/standin_dip.sp] SIGNOFF_HEADER [case spice/standin_header.sp] \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 3.3]
+    set code [catch {exec tclsh benches/dip.tcl 2> [file join $folder stderr.txt]} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    if {$code} {
+        error $output
+    }
+    set path [file join $folder figures.txt]
+    set handle [open $path w]
+    puts $handle $output
+    close $handle
+    return [trim::read_values $path {before_mv lowest_mv settle_us final_mv}]
+}
+if {[catch {dip_bench} values]} {
+    test dip.bench.runs [list error $values] {}
+} else {
+    lassign $values before lowest settle final
+    test dip.bench.before_mv [list near $before 300.0 0.01] 1
+    test dip.bench.lowest_mv [list near $lowest 181.82 0.02] 1
+    test dip.bench.settle_us [list expr {$settle > 34.2 && $settle <= 36.3}] 1
+    test dip.bench.final_mv [list near $final 300.0 0.01] 1
+}
