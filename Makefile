@@ -44,14 +44,8 @@ extracted: layout
 wiring: extracted
 	$(TCLSH) benches/wiring.tcl build/extracted/bgr300.spice build/wiring/report.txt
 
-# Each test file alone first, so that none leans on another's procs, then the suite, whose count
-# is the last line
+# Each test file runs in an interpreter of its own, as it would alone
 unit: extracted
-	@mkdir -p build/log
-	@for file in tests/*.test; do \
-		$(TCLSH) tests/run.tcl $$file > build/log/alone.txt 2>&1 \
-			|| { echo "$$file fails alone:"; grep -E '^(FAIL|tests:)' build/log/alone.txt; exit 1; }; \
-	done
 	$(TCLSH) tests/run.tcl
 
 signoff: layout

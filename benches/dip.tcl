@@ -22,9 +22,9 @@ if {[catch {
         "VDD vdd 0 PWL(0 0 $rise $vdd $fall_start $vdd [expr {$fall_start + $rise}] $dip_volts\
             [expr {$return_end - $rise}] $dip_volts $return_end $vdd)" \
         .control "tran 2u $stop 0 2u" "set wr_singlescale" "wrdata $wave v(vref)" \
-        "meas tran before_mv find v(vref) at=[expr {$fall_start - 1e-6}]" \
-        "meas tran lowest_mv min v(vref) from=$fall_start to=$return_end" \
-        "let before = before_mv * 1e3" "let lowest = lowest_mv * 1e3" "print before lowest"]
+        "meas tran before_v find v(vref) at=[expr {$fall_start - 1e-6}]" \
+        "meas tran lowest_v min v(vref) from=$fall_start to=$return_end" \
+        "let before = before_v * 1e3" "let lowest = lowest_v * 1e3" "print before lowest"]
     file delete $wave
     lassign [trim::run_deck $folder dip $lines {before lowest}] before lowest
     lassign [settle::figures [settle::read_wave $wave] $return_end] settle final

@@ -118,3 +118,27 @@ proc layout_into {out {plan {}} {leave {}}} {
 proc near {value hand tolerance} {
     expr {abs($value - $hand) <= $tolerance}
 }
+
+# Runs one of our Tcl benches as signoff would, with the SIGNOFF_ variables set for the run, and
+# returns the figures it prints; its message on stderr is the error of a failed run
+proc bench_figures {script arguments folder netlist header vdd names} {
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $header SIGNOFF_DIR $folder SIGNOFF_VDD $vdd]
+    set code [catch {exec tclsh $script {*}$arguments 2> [file join $folder stderr.txt]} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    if {$code} {
+        set handle [open [file join $folder stderr.txt] r]
+        set message [string trim [read $handle]]
+        close $handle
+        error $message
+    }
+    set path [file join $folder figures.txt]
+    set handle [open $path w]
+    puts $handle $output
+    close $handle
+    return [trim::read_values $path $names]
+}

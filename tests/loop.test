@@ -97,27 +97,8 @@ test loop.break.no_subcircuit {loop::break_netlist "* nothing\n" bgr300 cs_n x x
 # WHOLE BENCH ON A STAND-IN
 # tests/cases/spice/standin_loop.sp gives 782.0 kHz, 51.83 degrees and 120 dB by hand
 proc loop_bench {standin {argument {}}} {
-    global env
-    set folder [file join build tests loop $standin$argument]
-    file delete -force $folder
-    file mkdir $folder
-    set saved [array get env SIGNOFF_*]
-    array set env [list SIGNOFF_NETLIST [case spice/$standin.sp] SIGNOFF_HEADER [case spice/standin_header.sp] \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 3.3]
-    set code [catch {exec tclsh benches/loop.tcl {*}$argument 2> [file join $folder stderr.txt]} output]
-    array unset env SIGNOFF_*
-    array set env $saved
-    if {$code} {
-        set handle [open [file join $folder stderr.txt] r]
-        set message [string trim [read $handle]]
-        close $handle
-        error $message
-    }
-    set path [file join $folder figures.txt]
-    set handle [open $path w]
-    puts $handle $output
-    close $handle
-    return [trim::read_values $path {pm_deg ugf_khz crossings gain_db}]
+    bench_figures benches/loop.tcl $argument [file join build tests loop $standin$argument] [case spice/$standin.sp] \
+        [case spice/standin_header.sp] 3.3 {pm_deg ugf_khz crossings gain_db}
 }
 if {[catch {loop_bench standin_loop} values]} {
     test loop.bench.runs [list error $values] {}

@@ -68,25 +68,7 @@ test release.read.two_points {release::read_table [case release/two_points.txt]}
 
 # WHOLE BENCH
 proc release_bench {folder netlist header} {
-    global env
-    file delete -force $folder
-    file mkdir $folder
-    set saved [array get env SIGNOFF_*]
-    array set env [list SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $header SIGNOFF_DIR $folder SIGNOFF_VDD 3.0]
-    set code [catch {exec tclsh benches/release.tcl 2> [file join $folder stderr.txt]} output]
-    array unset env SIGNOFF_*
-    array set env $saved
-    if {$code} {
-        set handle [open [file join $folder stderr.txt] r]
-        set message [string trim [read $handle]]
-        close $handle
-        error $message
-    }
-    set path [file join $folder figures.txt]
-    set handle [open $path w]
-    puts $handle $output
-    close $handle
-    return [trim::read_values $path {release_pct engage_pct running_ua running_start_v}]
+    bench_figures benches/release.tcl {} $folder $netlist $header 3.0 {release_pct engage_pct running_ua running_start_v}
 }
 
 # tests/cases/spice/standin_release.sp: the mirror gives 1 uA/V beyond 0.5 V of gate drive, the

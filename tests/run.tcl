@@ -3,8 +3,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-lappend auto_path [file join $root tcl]
-package require tamematch
 
 set passed 0
 set failed 0
@@ -23,10 +21,11 @@ if {[file exists tests/misses]} {
     close $handle
 }
 
-# A test passes when its body returns the expected value; an error is a failure unless expected
-proc test {name body expected {mode exact}} {
+# A test passes when its body returns the expected value; an error is a failure unless expected.
+# The body runs in the global scope of its file's interpreter.
+proc test {child name body expected {mode exact}} {
     global passed failed missed failures misses
-    set code [catch {uplevel #0 $body} result]
+    set code [catch {$child eval $body} result]
     switch $mode {
         exact { set ok [expr {$code == 0 && $result eq $expected}] }
         glob { set ok [expr {$code == 0 && [string match $expected $result]}] }
@@ -49,19 +48,33 @@ proc test {name body expected {mode exact}} {
     }
 }
 
-proc case {path} {
-    return [file join tests cases $path]
+# Each file runs in an interpreter of its own that holds only the helpers, so that no file leans
+# on the procs or names of another
+proc file_interp {} {
+    global root
+    set child [interp create]
+    interp alias $child test {} test $child
+    $child eval [list set root $root]
+    $child eval {
+        cd $root
+        lappend auto_path [file join $root tcl]
+        package require tamematch
+        proc case {path} {
+            return [file join tests cases $path]
+        }
+        source tests/helpers.tcl
+    }
+    return $child
 }
 
-source tests/helpers.tcl
-
-# Test files share the global scope, so the loop keeps its own names
 set test_files [expr {[llength $argv] > 0 ? $argv : [lsort [glob tests/*.test]]}]
 foreach test_file $test_files {
-    if {[catch {source $test_file} test_error]} {
+    set child [file_interp]
+    if {[catch {$child eval [list source $test_file]} test_error]} {
         incr failed
         lappend failures "$test_file: $test_error"
     }
+    interp delete $child
 }
 
 foreach failure $failures {

@@ -42,24 +42,8 @@ test settle.read {settle::read_wave [case spice/wave.txt]} {0.0 0.0 1e-06 0.3 0.
 # in 10 us ln(112.47 / 3.0), 36.24 us. The bench reads the last point outside the band, so it may
 # read up to one 2 us step early.
 proc dip_bench {} {
-    global env
-    set folder [file join build tests dip]
-    file delete -force $folder
-    file mkdir $folder
-    set saved [array get env SIGNOFF_*]
-    array set env [list SIGNOFF_NETLIST [case spice/standin_dip.sp] SIGNOFF_HEADER [case spice/standin_header.sp] \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 3.3]
-    set code [catch {exec tclsh benches/dip.tcl 2> [file join $folder stderr.txt]} output]
-    array unset env SIGNOFF_*
-    array set env $saved
-    if {$code} {
-        error $output
-    }
-    set path [file join $folder figures.txt]
-    set handle [open $path w]
-    puts $handle $output
-    close $handle
-    return [trim::read_values $path {before_mv lowest_mv settle_us final_mv}]
+    bench_figures benches/dip.tcl {} [file join build tests dip] [case spice/standin_dip.sp] [case spice/standin_header.sp] 3.3 \
+        {before_mv lowest_mv settle_us final_mv}
 }
 if {[catch {dip_bench} values]} {
     test dip.bench.runs [list error $values] {}

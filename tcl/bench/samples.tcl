@@ -63,19 +63,20 @@ proc samples::report {logs corners supplies count low high run} {
             set figures [read_point $logs $corner $vdd $count]
             set releases [lmap figure $figures {dict get $figure release_pct}]
             set starts [lmap figure $figures {dict get $figure running_start_v}]
-            lassign [extremes $releases] least least_at greatest greatest_at
-            lassign [extremes $starts] - - start start_at
-            lappend lines [format "%-8s %4s %9s %9s %8.2f %8.2f %10s %8d" $corner $vdd \
-                [format %.2f/%d $least $least_at] [format %.2f/%d $greatest $greatest_at] \
-                [mc::mean $releases] [mc::deviation $releases] [format %.3f/%d $start $start_at] \
-                [mc::outside $releases $low $high]]
+            set outside 0
             set sample 0
             foreach release $releases {
                 incr sample
                 if {$release < $low || $release > $high} {
                     lappend missed [format "  %s %s V sample %d: %.2f %%" $corner $vdd $sample $release]
+                    incr outside
                 }
             }
+            lassign [extremes $releases] least least_at greatest greatest_at
+            lassign [extremes $starts] - - start start_at
+            lappend lines [format "%-8s %4s %9s %9s %8.2f %8.2f %10s %8d" $corner $vdd \
+                [format %.2f/%d $least $least_at] [format %.2f/%d $greatest $greatest_at] \
+                [mc::mean $releases] [mc::deviation $releases] [format %.3f/%d $start $start_at] $outside]
         }
     }
     lappend lines "" "Each least, greatest and start max is followed by its sample." "" \

@@ -168,7 +168,7 @@ A bad dict gets one error naming the key and the accepted values, and nothing is
 | benches/ | ngspice decks and the Tcl command benches |
 | cells/ | one dict for each generated cell |
 | signoff/ | bgr300.toml, the locked bgr300.limits.toml copied unchanged, and pending |
-| tests/ | our own tests (`tclsh tests/run.tcl`), inputs we write in tests/cases/ |
+| tests/ | our own tests (`tclsh tests/run.tcl`, or with test files named to run those alone), each file in a Tcl interpreter of its own; inputs we write in tests/cases/ |
 | doc/ | design_review.rst, resistors.rst, bgr300.rst, wiring.rst |
 | build/ | everything generated, ignored by git |
 
