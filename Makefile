@@ -11,8 +11,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.dict)))
 GENERATOR := tcl/build.tcl $(wildcard tcl/tamematch/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 
-# Capacitors and the trim tree are no matched arrays, so the checker holds them to their ring alone
-RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive trim_tree)' cells/*.dict)))
+# Capacitors, the trim tree and stacks match nothing, so the checker holds them to their ring alone
+RING_ONLY := $(basename $(notdir $(shell grep -lE '^(device cap_mim_m3_1|primitive (trim_tree|stack))' cells/*.dict)))
 CHECKED := $(foreach cell,$(CELLS),$(if $(filter $(cell),$(RING_ONLY)),$(cell):ring,$(cell)))
 
 .PHONY: all cells layout test extracted wiring independent model unit signoff check sigma mc release_samples datasheet datasheet_check sweeps crossings lock clean

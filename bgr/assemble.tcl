@@ -9,10 +9,10 @@ set spice_dir [file join $out spice]
 set unit 200
 set strap_height 200
 set strap_gap 100
-set track_pitch 200
+set track_pitch 160
 set track_width 100
-set channel_gap 300
-set column_pitch 240
+set channel_gap 100
+set column_pitch 180
 set column_width 100
 set spine_width 600
 set leg_width 100
@@ -65,8 +65,8 @@ foreach line [read_lines $plan_path] {
     switch [lindex $words 0] {
         row {
             lassign $words - name rail
-            if {[llength $words] != 3 || $rail ni {vdd vss}} {
-                refuse "$where: a row is 'row NAME vdd|vss'"
+            if {[llength $words] != 3 || $rail ni {vdd vss mixed}} {
+                refuse "$where: a row is 'row NAME vdd|vss|mixed'"
             }
             dict set rows $name $rail
         }
@@ -101,11 +101,12 @@ foreach line [read_lines $plan_path] {
             }
         }
         port {
-            lassign $words - net pin
-            if {[llength $words] != 3} {
-                refuse "$where: a port is 'port NAME INSTANCE.PIN'"
+            lassign $words - net direction pin
+            if {[llength $words] != 4 || $direction ni {input output}} {
+                refuse "$where: a port is 'port NAME input|output INSTANCE.PIN'"
             }
             dict set pins_of_ports $net $pin
+            dict set port_directions $net $direction
         }
         default {
             refuse "$where: unknown entry [lindex $words 0]"
@@ -214,7 +215,7 @@ dict for {instance place} $places {
     set cell [dict get $instances $instance cell]
     lassign [dict get $views $cell bbox] x0 y0 x1 y1
     set row [dict get $place row]
-    if {[dict get $views $cell rail] ne [dict get $rows $row]} {
+    if {[dict get $rows $row] ne "mixed" && [dict get $views $cell rail] ne [dict get $rows $row]} {
         refuse "$instance ($cell) has a [dict get $views $cell rail] ring but row $row is a [dict get $rows $row] row"
     }
     dict set places $instance width [expr {$x1 - $x0}]
@@ -245,6 +246,32 @@ foreach row [dict keys $rows] {
     if {![dict exists $row_cells $row]} {
         refuse "row $row holds no cell"
     }
+}
+
+# A mixed row splits its strap, vss from the left spine and vdd from the right, so its vss cells
+# must all stand left of its vdd cells
+dict for {row rail} $rows {
+    if {$rail ne "mixed"} {
+        continue
+    }
+    foreach left [dict get $row_cells $row] {
+        foreach right [dict get $row_cells $row] {
+            if {[dict get $views [dict get $instances $left cell] rail] eq "vdd"
+                    && [dict get $views [dict get $instances $right cell] rail] eq "vss"
+                    && [dict get $places $left x] < [dict get $places $right x]} {
+                refuse "in the mixed row $row, $right has a vss ring but stands right of $left, which has a vdd ring"
+            }
+        }
+    }
+}
+
+# Rail of the strap under an instance
+proc strap_rail {instance} {
+    set rail [dict get $::rows [dict get $::places $instance row]]
+    if {$rail eq "mixed"} {
+        set rail [dict get $::views [dict get $::instances $instance cell] rail]
+    }
+    return $rail
 }
 
 # Pin rectangle of INSTANCE.PIN in the cell area, before the rows get their y
@@ -331,7 +358,7 @@ dict for {instance entry} $instances {
         if {$pin eq $rail && $net eq $rail} {
             continue
         }
-        if {$net eq $rail && $net eq [dict get $rows [dict get $places $instance row]]} {
+        if {$net eq $rail && $net eq [strap_rail $instance]} {
             lappend straps [dict create instance $instance pin $pin rect [pin_rect $instance $pin]]
             continue
         }
@@ -489,7 +516,30 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
         }
     }
 
+    # Nets that many others must sit under take their tracks first, so a long chain of
+    # constraints does not wait behind nets that are free to go anywhere
+    set above {}
+    dict for {high lows} $under {
+        foreach low $lows {
+            dict lappend above $low $high
+        }
+    }
+    set height {}
     set waiting [dict keys $spans]
+    for {set pass 0} {$pass <= [llength $waiting]} {incr pass} {
+        foreach net $waiting {
+            set level 0
+            if {[dict exists $above $net]} {
+                foreach high [dict get $above $net] {
+                    if {[dict exists $height $high]} {
+                        set level [expr {max($level, [dict get $height $high] + 1)}]
+                    }
+                }
+            }
+            dict set height $net $level
+        }
+    }
+
     set track 0
     while {[llength $waiting] > 0} {
         set ready {}
@@ -503,19 +553,26 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
                 }
             }
             if {$free} {
-                lappend ready [list $net {*}[dict get $spans $net]]
+                lappend ready [list $net {*}[dict get $spans $net] [dict get $height $net]]
             }
         }
         if {$ready eq ""} {
             refuse "channel $channel: the nets [lsort $waiting] each need a track under another"
         }
-        set edge -1000000000
-        foreach entry [lsort -integer -index 1 $ready] {
+        set taken {}
+        foreach entry [lsort -integer -decreasing -index 3 [lsort -integer -index 1 $ready]] {
             lassign $entry net x0 x1
-            if {$x0 >= $edge} {
+            set clear 1
+            foreach span $taken {
+                lassign $span t0 t1
+                if {$x0 < $t1 + 3 * $track_width && $t0 < $x1 + 3 * $track_width} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
                 dict set tracks $channel $net $track
                 set waiting [lsearch -all -inline -not -exact $waiting $net]
-                set edge [expr {$x1 + 3 * $track_width}]
+                lappend taken [list $x0 $x1]
             }
         }
         incr track
@@ -602,22 +659,27 @@ lassign [spine_x vss] vss_x0 vss_x1
 lassign [spine_x vdd] vdd_x0 vdd_x1
 paint_rect metal1 $vss_x0 0 $vss_x1 $block_height
 paint_rect metal1 $vdd_x0 0 $vdd_x1 $block_height
-dict for {row rail} $rows {
-    set low ""
-    set high ""
+dict for {row -} $rows {
+    set extents {}
     foreach instance [dict get $row_cells $row] {
+        set rail [strap_rail $instance]
         lassign [strap_of $instance] bottom top
         lassign [lift $instance [pin_rect $instance $rail]] - x0 y0 x1 y1
         paint_rect metal1 $x0 $bottom $x1 $y1
         set left [expr {$margin_left + [dict get $places $instance x]}]
         set right [expr {$left + [dict get $places $instance width]}]
-        if {$low eq "" || $left < $low} { set low $left }
-        if {$high eq "" || $right > $high} { set high $right }
+        if {[dict exists $extents $rail]} {
+            lassign [dict get $extents $rail] low high
+            set left [expr {min($low, $left)}]
+            set right [expr {max($high, $right)}]
+        }
+        dict set extents $rail [list $left $right]
     }
-    if {$rail eq "vss"} {
-        paint_rect metal1 $vss_x1 $bottom $high $top
-    } else {
-        paint_rect metal1 $low $bottom $vdd_x0 $top
+    if {[dict exists $extents vss]} {
+        paint_rect metal1 $vss_x1 $bottom [lindex [dict get $extents vss] 1] $top
+    }
+    if {[dict exists $extents vdd]} {
+        paint_rect metal1 [lindex [dict get $extents vdd] 0] $bottom $vdd_x0 $top
     }
 }
 
@@ -686,7 +748,8 @@ dict for {channel members} $tracks {
             set middle [expr {($s0 + $s1) / 2}]
             paint_via {via1 via2 via3} [expr {$middle - $track_pitch / 2}] $t0 [expr {$middle + $track_pitch / 2}] $t1
         }
-        if {![info exists labelled($net)]} {
+        # Rail tracks take no label, since a label inside a spine would stop its port
+        if {![info exists labelled($net)] && $net ni {vdd vss}} {
             set labelled($net) 1
             box $x0 $t0 [expr {$x0 + $track_width}] $t1
             label $net FreeSans 0.4um 0 0 0 c metal4
@@ -707,11 +770,13 @@ foreach {net pin} $pins_of_ports {
     label $net FreeSans 0.4um 0 0 0 c metal3
     port make [expr {[lsearch -exact $ports $net] + 1}]
     port use signal
-    port class inout
+    port class [dict get $port_directions $net]
 }
+
+# Each rail's pin is its whole spine, so a LEF reader sees the strip it can strap to
 foreach rail {vdd vss} use {power ground} {
     lassign [spine_x $rail] s0 s1
-    box $s0 [expr {$block_height - $spine_width}] $s1 $block_height
+    box $s0 0 $s1 $block_height
     label $rail FreeSans 0.4um 0 0 0 c metal1
     port make [expr {[lsearch -exact $ports $rail] + 1}]
     port use $use

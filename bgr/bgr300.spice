@@ -1,5 +1,5 @@
 * bgr300, built from the subcircuits of the project's cells
-.subckt bgr300 vdd vss vref trim5 trim4 trim3 trim2 trim1 trim0
+.subckt bgr300 vdd vss vref trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
 
 * CORE
 XQ a qb vss pnp8_cc
@@ -50,12 +50,11 @@ XBP pb vdd vdd vdd gate replica vdd bias_p
 * amplifier's tail so the amplifier answers while the core is still off. Group C of bias_n
 * sinks that keep-alive current once the core runs, so no supply-dependent current reaches the
 * tail then.
-XSP vss vdd stack1 vdd vdd keep1 keep2 keep3 stack2 stack3 stack1 stack2 startb keep1 keep2 keep3 keep stack3 ctail vdd startup_p
+XSP vss vdd ctail vdd startb vdd keep vdd startup_p
 XCP cmp_a start qb sense_b ctail vdd comp_p
 XCN cmp_a vss vss start vss comp_n
 XSI start vss startb vss start_inverter
-XINJ startb vdd inject1 inject2 inject3 inject4 inject5 inject6 inject7 inject1 inject2 inject3
-+ inject4 inject5 inject6 inject7 a vdd inject_p
+XINJ startb vdd a vdd inject_p
 
 * POWER-ON HOLD
 * A fast supply ramp couples through por_cap into the diode, and por stays high while the supply
@@ -82,6 +81,6 @@ XTRIM t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 
 + t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 vss string_trim
 XTREE t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48
-+ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 trim0 trim1 trim2 trim3 trim4 trim5
++ t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 t63 trim[0] trim[1] trim[2] trim[3] trim[4] trim[5]
 + vref vdd vss trim_tree
 .ends bgr300

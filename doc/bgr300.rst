@@ -15,13 +15,13 @@ Circuit
 Layout
 ------
 
-bgr/layout.tcl places every instance of the schematic as its cell and draws the wiring between them. The floorplan is a table, bgr/floorplan.txt, so a cell that grows moves its neighbours by an edit of its x or of the row order. The block is 539.6 x 584.2 um.
+bgr/layout.tcl places every instance of the schematic as its cell and draws the wiring between them. The floorplan is a table, bgr/floorplan.txt, so a cell that grows moves its neighbours by an edit of its x or of the row order. The block is 403.0 x 349.5 um, 140,870 um2.
 
-- The cells stand in fourteen rows. Each row sits on a metal1 strap of its rail, and a metal1 drop from the strap covers the bottom side of each cell's ring. The vss straps run to a spine on the left edge and the vdd straps to a spine on the right edge, so every substrate tap is on the one vss and every N-well on vdd.
-- Between two rows lies a channel. A pin leaves its cell straight up or down on metal3, through the cell's own column, since the MOS cells keep their pin trunks in a column of their own right of the ring and the resistor and PNP cells have no other metal3. In the channel each net gets one metal4 track by the left-edge rule. A leg from the row below ends under any leg from the row above that it would meet.
-- A net in more than one channel joins its tracks on a metal3 column in the left or right margin. vdd and vss pins of a cell in a row of the other rail reach the spines on tracks of their own.
+- The cells stand in eight rows. Each row sits on a metal1 strap of its rail, and a metal1 drop from the strap covers the bottom side of each cell's ring. The vss straps run to a spine on the left edge and the vdd straps to a spine on the right edge, so every substrate tap is on the one vss and every N-well on vdd. A mixed row holds vss cells on its left and vdd cells on its right, and its strap is split between the two spines.
+- Between two rows lies a channel. A pin leaves its cell straight up or down on metal3, through the cell's own column, since the MOS cells keep their pin trunks in a column of their own right of the ring and the resistor and PNP cells have no other metal3. A resistor pin may cross its own cell on metal3 to the channel on the far side. In the channel each net gets one metal4 track on a 0.8 um pitch, 0.5 um clear of the rows. A leg from the row below ends under any leg from the row above that it would meet, and the nets that others must pass under take their tracks first.
+- A net in more than one channel joins its tracks on a metal3 column in the left or right margin, on a 0.9 um pitch. vdd and vss pins of a cell in a row of the other rail reach the spines on tracks of their own.
 - A capacitor's tab leaves sideways out of the cell before it turns, so no wire crosses a MIM plate on metal3 or metal4. The metal4 tracks lie only in channels, and no channel runs over a capacitor.
-- vref and trim5 to trim0 rise from the trim tree in the top row to the top edge, where they are labelled on metal3. vdd and vss are labelled on their spines.
+- vref and trim[5] to trim[0] rise from the trim tree in the top row to the top edge, where they are labelled on metal3, vref as an output and the trim bits as inputs. vdd and vss are labelled on their whole spines, which the LEF gives as power and ground.
 
 The rows, from the bottom of the block up:
 
@@ -30,53 +30,48 @@ The rows, from the bottom of the block up:
 
    * - Row
      - Rail
+     - Height, um
      - Cells, left to right
-   * - bias
-     - vss
-     - bias_n, comp_n, start_inverter, two por_inverter_n, degeneration_second
-   * - r1b
-     - vss
-     - R1b, mirrored left to right
-   * - r1a
-     - vss
-     - R1a
-   * - load
-     - vss
-     - the load's degeneration A, R2, the load's degeneration B mirrored
-   * - core
-     - vss
-     - mim_comp, cs_n, pnp8_cc, por_cap, por_diode
-   * - amp
-     - vss
-     - mirror_row_n, por_clamp, replica_n
-   * - pair
-     - vdd
-     - bias_p, diffpair_cc, por_hold_p, por_inverter_p, keep_switch, comp_p
    * - degen
      - vss
-     - the degeneration of mirror groups A, C and B, B mirrored
+     - 62.9
+     - mim_comp, string_low, the load's degeneration A and B, B mirrored, degeneration_second, the degeneration of mirror groups C, F and T, A and B, T and B mirrored
    * - mirror
      - vdd
+     - 61.4
      - mirror_row
-   * - degen_bias
+   * - core
+     - mixed
+     - 70.0
+     - R1a, pnp8_cc, R1b mirrored, R2, then diffpair_cc and comp_p
+   * - amp
      - vss
-     - the degeneration of mirror groups F and T, T mirrored
-   * - inject
-     - vdd
-     - inject_p
+     - 20.7
+     - mirror_row_n, cs_n, cs_bypass, por_clamp, replica_n, start_inverter
+   * - bias
+     - vss
+     - 22.5
+     - bias_n, comp_n, por_cap, two por_inverter_n
    * - startup
-     - vdd
-     - startup_p
+     - mixed
+     - 14.7
+     - por_diode, then startup_p, por_hold_p, por_inverter_p
    * - string
-     - vss
-     - string_low, string_trim
+     - mixed
+     - 13.4
+     - string_trim, then inject_p and keep_switch
    * - tree
-     - vss
-     - trim_tree
+     - mixed
+     - 29.9
+     - trim_tree, vref_discharge, then bias_p
 
-The core's axis is x = 250 um of the cell area. pnp8_cc, R1a, R1b, R2, diffpair_cc and mirror_row are centred on it, R1b and the load's degeneration B are mirror images of R1a and A, and a and b leave R1a and R1b at opposite ends. The cells themselves are not symmetric about the axis: pnp8_cc brings Q1 and Q2 out on two stacked metal3 bars, and the pair and the mirror keep their pin trunks at their right side. So a and b are drawn on the same layers but not as mirror images. In the extraction a carries 379 fF of wiring and b 355 fF, 6.4 % apart (doc/wiring.rst).
+Three changes took the block from 539.6 x 584.2 um to its present size.
 
-The string's taps t1 to t61 run straight up to the tree. Taps t0 and t62 sit 0.145 um from t1 and t63, too close for two metal3 legs side by side, so they leave the string downwards and come round a column.
+- Every resistor string but string_trim is folded into rows, eight for the degeneration resistors and string_low, nine for R1a and R1b and seven for R2, so that each stands as tall as mim_comp and mirror_row beside it. R1 went from 452.9 x 12.4 um to 59.4 x 69.0 um.
+- startup_p and inject_p are stacks, one diffusion a chain with its nodes inside the cell, in place of mirror rows whose devices the block joined in series. They went from 477.9 x 24.8 and 430.3 x 23.0 um to 99.1 x 14.7 and 175.9 x 6.6 um, and ten block nets went with them.
+- string_trim's units stand on the trim tree's 2.2 um input pitch, so its taps rise straight into the tree and the channel between them holds four tracks in place of 63.
+
+The core sits in the core row with pnp8_cc between R1a and R1b, and R1b is R1a's mirror image about pnp8_cc's axis. The load's degeneration resistors and the mirror's degeneration of A and B are drawn as mirror pairs too. The pair and the mirror keep their pin trunks at their right side and pnp8_cc brings Q1 and Q2 out on two stacked metal3 bars, so a and b are drawn on the same layers but not as mirror images. In the extraction a carries 261.7 fF of wiring and b 219.0 fF, 17.8 % apart (doc/wiring.rst).
 
 Share of the area, from the cells' bounding boxes:
 
@@ -87,28 +82,28 @@ Share of the area, from the cells' bounding boxes:
      - Area, um2
      - Share
    * - core: pnp8_cc, R1a, R1b, R2
-     - 14,170
-     - 4.5 %
+     - 10,400
+     - 7.4 %
    * - core mirror and its degeneration
-     - 31,870
-     - 10.1 %
-   * - amplifier and Miller capacitor
-     - 26,080
-     - 8.3 %
+     - 31,130
+     - 22.1 %
+   * - amplifier, its degeneration and the Miller capacitor
+     - 25,470
+     - 18.1 %
    * - bias
-     - 9,080
-     - 2.9 %
+     - 8,870
+     - 6.3 %
    * - start-up and power-on hold
-     - 27,090
-     - 8.6 %
+     - 11,080
+     - 7.9 %
    * - output string and trim tree
-     - 11,330
-     - 3.6 %
+     - 10,490
+     - 7.4 %
    * - channels, margins and the space beside short cells
-     - 195,620
-     - 62.1 %
+     - 43,430
+     - 30.8 %
 
-The stretch row area reads 315,240 um2 against 40,000 um2. The cells alone take 119,620 um2, three times the row. Most of the rest is space beside short cells in rows whose height one tall cell sets, and channels of two to six tracks that span the whole block. A floorplan with folded resistor strings and rows packed to one height would take back part of it.
+The stretch row area reads 140,870 um2 against 40,000 um2. The cells alone take 97,450 um2, and mirror_row is 22,350 um2 of it. The largest gaps left are the startup row, which holds 188 um of cells across 379 um, the space beside bias_p in the tree row, and the columns of 19 nets that run in more than one channel. We have not folded mirror_row, whose single output unit C cannot share a centroid with the rest over two rows.
 
 The layout passes Magic's full DRC, the kit's KLayout deck, LVS with pins and device sizes, extraction and the LEF check in ``signoff run``. The script's refusals have one test each in tests/layout.test.
 
@@ -438,7 +433,7 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commi
    * - area (stretch)
      - at most 40,000 um2
      - none
-     - 315,240 um2, missed
+     - 140,870 um2, missed
 
 What moved, and why
 ~~~~~~~~~~~~~~~~~~~
@@ -714,4 +709,4 @@ Open items
 
 - The over-temperature rows of the locked limits are not measured, since ot is not built yet. The broken loop with start held high has a right-half-plane pole at ff_rc_high_m40 and 3.6 V, whose source we have not found (Start-up).
 - loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.097 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
-- The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 315,240 um2.
+- The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 140,870 um2.

@@ -1,9 +1,9 @@
 bgr300 datasheet
 ================
 
-bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The block is 539.6 x 584.2 um and draws 9.9 to 12.0 uA over the corners.
+bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The step is the LSB at tt_27 that the Verilog model takes from the signoff run of commit 987eb5a. The block is 539.6 x 584.2 um, and the specification gives its supply current.
 
-Release 1 is not cut yet. Every row below is judged on the netlist extracted from the layout, and the rows still missed stand in signoff/pending.
+Release 1 is not cut yet. Every row below is judged on the netlist extracted from the layout, and the specification says which rows are missed and which of them stand in signoff/pending.
 
 Design
 ------
@@ -11,10 +11,10 @@ Design
 - The core is a PNP pair of 1 : 8 units in one common-centroid array, pnp8_cc, with the two branch resistors R1a and R1b and R2 in series with the eight units.
 - A cascoded PMOS mirror with source degeneration feeds both branches, the output branch and the amplifier's tail.
 - A two-stage amplifier, a PMOS pair with an NMOS mirror load and then an NMOS common source, drives the mirror gate, with a Miller capacitor of 30 MIM units.
-- The output branch carries a quarter of a core branch through a string of resistor units. A tree of transmission gates, switched by trim5 to trim0, puts one of its 64 taps on vref.
+- The output branch carries a quarter of a core branch through a string of resistor units. A tree of transmission gates, switched by trim[5] to trim[0], puts one of its 64 taps on vref.
 - A start-up comparator holds an injection current into branch A until Q1 carries most of its running share, and a power-on hold keeps the mirror gate at vdd while a fast supply ramp rises.
 
-doc/bgr300.rst gives the circuit, the layout and the figures in full.
+The design notes *bgr300* give the circuit, the layout and the figures in full.
 
 Ports
 -----
@@ -34,9 +34,9 @@ Ports
    * - vref
      - output
      - the reference, 588 to 656 kOhm of source impedance at 1 Hz over the corners, for a load of 5 pF or less and no dc current
-   * - trim5 to trim0
+   * - trim[5] to trim[0]
      - input
-     - the trim code, a bit set at vdd and clear at vss, trim5 the most significant; code 32 (100000) is the untrimmed output
+     - the trim code, a bit set at vdd and clear at vss, trim[5] the most significant; code 32 (100000) is the untrimmed output
 
 Views
 -----
@@ -63,7 +63,7 @@ Views
      - bgr/bgr300.v
      - ``make model`` holds its 64 codes within 0.1 LSB of the trimdnl bench's table at tt_27
 
-The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's order. The Verilog model takes vdd, vss and vref as real ports, as Icarus Verilog 13 does with ``-g2012``. It gives vref from the code with the untrimmed output and the LSB at tt_27, and puts vss on vref with a warning while vdd - vss is under 3.0 V or the code holds an unknown bit.
+The schematic and the LEF name the trim pins trim[5] to trim[0]. The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's order, and the Verilog model takes the code as the bus trim[5:0]. It takes vdd, vss and vref as real ports, as Icarus Verilog 13 does with ``-g2012``. It gives vref from the code with the untrimmed output and the LSB at tt_27, and puts vss on vref with a warning while vdd - vss is under 3.0 V or the code holds an unknown bit.
 
 Specification
 -------------
@@ -72,7 +72,7 @@ Each row's worst figure after extraction, with the corner, supply, ramp or sampl
 
 Every binding row is met. Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending. The over-temperature rows are not measured, since ot is not built yet, and stand in signoff/pending too.
 
-The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref, so the direct reading at vref is not a valid figure and the dc bench prints it apart, judged by no row.
+The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. In the ``signoff run -j 2`` at commit f67bcfe it read 51.3 uV rms at worst, at sf_m40 and 3.6 V, and missed its stretch limit. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The direct reading at vref is therefore not a valid figure, so the dc bench prints it apart, judged by no row, and we give no figure for it.
 
 .. include:: figures/spec_table.rst
 

@@ -17,10 +17,17 @@ set out $env(TAMEMATCH_OUT)
 if {[catch {tamematch::read_dict $source} d]} {
     build_fail $d
 }
+
+# make finds a cell's views by its dict's file name, so the two must agree
+set name [dict get $d name]
+set stem [file rootname [file tail $source]]
+if {$name ne $stem} {
+    build_fail "$source: key name: '$name' differs from the file name '$stem'; accepted is name $stem, or the file renamed to $name.dict"
+}
+
 if {[catch {tamematch::spice_text $d $source} spice]} {
     build_fail $spice
 }
-set name [dict get $d name]
 
 # DRAW
 drc off

@@ -1,4 +1,4 @@
-// Testbench of the bgr300 model against the trimdnl bench's 64 codes at tt_27, within a tenth of an LSB.
+// Testbench of the bgr300 model: its 64 codes against the trimdnl bench at tt_27, or a named run of steps.
 `timescale 1ns / 1ps
 
 module bgr300_tb;
@@ -19,10 +19,85 @@ module bgr300_tb;
     reg [8*1024-1:0] path;
     reg [8*80-1:0] line;
     reg [8*80-1:0] rest;
+    reg [8*32-1:0] steps;
 
     bgr300 dut (.vdd(vdd), .vss(vss), .vref(vref), .trim(trim));
 
+    // A step prints its line before it moves the supply and the code, so that the model's warnings
+    // follow the step that caused them. vref is then held to the model's own expression when
+    // driven is set, and to vss otherwise.
+    task step(input real supply, input [5:0] step_code, input driven);
+        real expected;
+        begin
+            $display("bgr300_tb: vdd %.3f V, code %b", supply, step_code);
+            vdd = supply;
+            trim = step_code;
+            #10;
+            expected = driven ? vss + dut.UNTRIMMED + ($itor(step_code) - 32.0) * dut.LSB : vss;
+            if (vref != expected) begin
+                $display("bgr300_tb: vref reads %.4f V against %.4f V", vref, expected);
+                failures = failures + 1;
+            end
+        end
+    endtask
+
     initial begin
+        failures = 0;
+        vss = 0.0;
+
+        // STEPS
+        if ($value$plusargs("steps=%s", steps)) begin
+            case (steps)
+                "supply_min": begin
+                    step(3.3, 6'd32, 1);
+                    step(3.0, 6'd32, 1);
+                    step(2.999, 6'd32, 0);
+                    step(2.9, 6'd32, 0);
+                    step(3.0, 6'd32, 1);
+                    step(2.999, 6'd32, 0);
+                end
+                "supply_max": begin
+                    step(3.3, 6'd32, 1);
+                    step(3.6, 6'd32, 1);
+                    step(3.601, 6'd32, 1);
+                    step(3.7, 6'd32, 1);
+                    step(3.599, 6'd32, 1);
+                    step(3.601, 6'd32, 1);
+                end
+                "supply_swing": begin
+                    step(3.3, 6'd32, 1);
+                    step(2.9, 6'd32, 0);
+                    step(3.7, 6'd32, 1);
+                    step(2.9, 6'd32, 0);
+                    step(3.3, 6'd32, 1);
+                end
+                "code_unknown": begin
+                    step(3.3, 6'd32, 1);
+                    step(3.3, 6'bxxxxxx, 0);
+                    step(3.3, 6'b1x0000, 0);
+                    step(3.3, 6'd33, 1);
+                    step(3.3, 6'b10000z, 0);
+                end
+                "code_during_low": begin
+                    step(3.3, 6'd32, 1);
+                    step(2.9, 6'd32, 0);
+                    step(2.9, 6'bxxxxxx, 0);
+                    step(3.3, 6'bxxxxxx, 0);
+                    step(2.9, 6'bxxxxxx, 0);
+                    step(3.3, 6'bxxxxxx, 0);
+                    step(3.3, 6'd32, 1);
+                end
+                default: begin
+                    $fatal(1, "bgr300_tb: no steps named %0s", steps);
+                end
+            endcase
+            if (failures > 0) begin
+                $fatal(1, "bgr300_tb: %0d steps failed", failures);
+            end
+            $display("bgr300_tb: steps %0s done", steps);
+            $finish;
+        end
+
         // TABLE
         if (!$value$plusargs("table=%s", path)) begin
             $fatal(1, "bgr300_tb: no +table=PATH");
@@ -56,9 +131,7 @@ module bgr300_tb;
         end
 
         // CODES
-        vss = 0.0;
         vdd = 3.3;
-        failures = 0;
         worst_lsb = 0.0;
         worst_code = 0;
         for (code = 0; code < 64; code = code + 1) begin

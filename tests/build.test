@@ -12,10 +12,19 @@ foreach file {unknown_key.dict device_nokit.dict centroid_pattern.dict off_grid.
     } {1 1 {}}
 }
 
+# A name other than the file's is refused, since make looks for the file's name in the log
+set out [file join $scratch refused name_differs]
+lassign [build_into [case build/name_differs.dict] $out] code output
+test build.refused.name_differs {
+    list $code [regexp {tamematch: \S+name_differs.dict: key name: 'ring_other' differs from the file name 'name_differs'} $output] \
+        [glob -nocomplain -directory $out *]
+} {1 1 {}}
+
 # The ratio fault's pattern keeps the footprint and the pins
 set out [file join $scratch pnp_ratio_6]
 lassign [build_into [case dict/pnp_ratio_6.dict] $out] code output
 test build.ratio_fault.runs {set code} 0
+test build.ratio_fault.built {regexp -line {^tamematch: built pnp_ratio_6$} $output} 1
 test build.ratio_fault.footprint {
     string equal [lef_size [file join $out lef pnp_ratio_6.lef]] [lef_size build/lef/pnp8_cc.lef]
 } 1

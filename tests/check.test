@@ -48,6 +48,11 @@ foreach edge {top bottom left right} {
 }
 test check.dummies.corner_active {verdict dummies_corner_active dummies} {FAIL * 0 edge positions empty, 1 active devices on the edge} glob
 
+# A folded resistor string is held to a dummy at both ends of every row, and its length is printed
+# as drawn
+test check.dummies.fold_rows {verdict fold_rows dummies} {pass fold_rows dummies: 4 dummies on the row ends of 7 x 2 in sky130_fd_pr__res_high_po_0p69 0.69x2.7}
+test check.dummies.fold_missing {verdict fold_dummy_missing dummies} {FAIL fold_dummy_missing dummies: 3 dummies on the row ends of 7 x 2 in *, 1 edge positions empty, 0 active*} glob
+
 # RING
 test check.ring.closed {verdict ring_closed ring} {pass ring_closed ring: p ring closed around 0 devices, on net vss} glob
 test check.ring.abutting {verdict ring_abutting ring} {pass ring_abutting ring: p ring closed*} glob
@@ -55,6 +60,7 @@ test check.ring.gap {verdict ring_gap ring} {FAIL ring_gap ring: no closed tap r
 test check.ring.wrong_rail {verdict ring_wrong_rail ring} {FAIL * on nets {vdd}, not the rail vss} glob
 test check.ring.unlabelled {verdict ring_unlabelled ring} {FAIL * on nets {}, not the rail vss} glob
 test check.ring.array {verdict dummies_full ring} {pass dummies_full ring: p ring closed around 9 devices, on net vss} glob
+test check.ring.fold {verdict fold_rows ring} {pass fold_rows ring: p ring closed around 14 devices, on net vss}
 
 # BAD INPUT
 set plain_mag [case check/plain.mag]

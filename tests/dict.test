@@ -1,7 +1,7 @@
 # DICT CHECK
 # Each refused dict names its key and the accepted values.
 set refused {
-    unknown_key.dict        {*key colour: unknown key; accepted keys are cascode, device, diode, dummies, levels, name, opening, pattern, primitive, punit, ring, taps, unit, units}
+    unknown_key.dict        {*key colour: unknown key; accepted keys are cascode, device, diode, dummies, levels, name, opening, parallel, pattern, pitch, primitive, punit, ring, rows, taps, unit, units}
     missing_key.dict        {*key pattern: missing; *needs device, unit, pattern, dummies, ring, name}
     unknown_device.dict     {*key device: 'nfet_01v8' is not accepted; accepted values are pnp_05v5, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, cap_mim_m3_1}
     device_nokit.dict       {*key device: 'nokit' is not accepted; accepted values are pnp_05v5,*}
@@ -21,7 +21,8 @@ foreach {file message} $refused {
 }
 test dict.missing_file {tamematch::read_dict [case dict/no_such.dict]} {*cannot read the dict file} error
 
-foreach file {cells/pnp8_cc.dict cells/ring_p.dict tests/cases/dict/pnp_ratio_6.dict tests/cases/dict/pair_abba.dict} {
+foreach file {cells/pnp8_cc.dict cells/ring_p.dict tests/cases/dict/pnp_ratio_6.dict tests/cases/dict/pair_abba.dict
+        tests/cases/res/fold_4.dict} {
     test dict.accepted.[file tail $file] [list dict get [tamematch::read_dict $file] name] [file rootname [file tail $file]]
 }
 

@@ -42,20 +42,28 @@ test layout.real.size {
 } 1
 
 # CELLS TOO CLOSE
-# XQ moves left towards XS, whose right edge is the width of cs_n past its x of 190 um. The script
-# asks for 2 um between neighbours, so one grid step of 5 nm short of that is refused.
-
-# XS still at 190 um
-floorplan_line {cell XS core 190 N}
-set edge [expr {190 + [lindex [lef_size build/lef/cs_n.lef] 0]}]
-set too_close "bgr300 layout: XS and XQ in row core are closer than the 2 um that cells keep between them"
+# XQ moves left towards XR1A, whose right edge is the width of r1 past its x of 0. The script asks
+# for 2 um between neighbours, so one grid step of 5 nm short of that is refused.
+floorplan_line {cell XR1A core 0 N}
+set edge [lindex [lef_size build/lef/r1.lef] 0]
+set too_close "bgr300 layout: XR1A and XQ in row core are closer than the 2 um that cells keep between them"
 foreach {name x expected} [list \
         overlap [expr {$edge - 0.5}] [list 1 $too_close {}] \
         under_gap [expr {$edge + 1.995}] [list 1 $too_close {}] \
         at_gap [expr {$edge + 2}] [list 0 {} $written]] {
-    set plan [floorplan_edited {cell XQ core 232.6 N} [format {cell XQ     core        %.3f  N} $x]]
+    set plan [floorplan_edited {cell XQ core 61.41 N} [format {cell XQ     core        %.3f  N} $x]]
     test layout.close.$name {layout_into [file join $scratch $name] $plan} $expected
 }
+
+# MIXED ROWS
+# A mixed row's vss strap runs in from the left spine and its vdd strap from the right, so a vss
+# cell right of a vdd cell is refused, and a row of one rail still refuses a cell of the other
+test layout.mixed.vss_right {
+    layout_into [file join $scratch vss_right] [floorplan_edited {cell XQ core 61.41 N} {cell XQ     core        381    N}]
+} {1 {bgr300 layout: in the mixed row core, XQ has a vss ring but stands right of XP, which has a vdd ring} {}}
+test layout.mixed.one_rail {
+    layout_into [file join $scratch one_rail] [floorplan_edited {row tree mixed} {row tree       vss}]
+} {1 {bgr300 layout: XBP (bias_p) has a vdd ring but row tree is a vss row} {}}
 
 # CELL NOT BUILT
 test layout.unbuilt {layout_into [file join $scratch unbuilt] {} pnp8_cc.mag} \
@@ -63,35 +71,35 @@ test layout.unbuilt {layout_into [file join $scratch unbuilt] {} pnp8_cc.mag} \
 
 # PINS LEFT OUT
 test layout.port_dropped {
-    layout_into [file join $scratch port_dropped] [floorplan_edited {port trim3 XTREE.trim3} {}]
-} {1 {bgr300 layout: port trim3 of the schematic has no pin in the floorplan} {}}
+    layout_into [file join $scratch port_dropped] [floorplan_edited {port trim[3] input XTREE.trim3} {}]
+} {1 {bgr300 layout: port trim[3] of the schematic has no pin in the floorplan} {}}
 test layout.pin_dropped {
     layout_into [file join $scratch pin_dropped] \
-        [floorplan_edited {net qb left XQ.eb:up:first XR2.b:up XCP.ga:down} {net qb       left   XQ.eb:up:first XCP.ga:down}]
+        [floorplan_edited {net qb left XQ.eb:up:first XR2.b:up XCP.ga:up} {net qb       left   XQ.eb:up:first XCP.ga:up}]
 } {1 {bgr300 layout: pin XR2.b of net qb has no route in the floorplan} {}}
 
 # GARBLED LINES
-set row_line [floorplan_line {row tree vss}]
+set row_line [floorplan_line {row tree mixed}]
 test layout.garbled.entry {
-    layout_into [file join $scratch entry] [floorplan_edited {row tree vss} {rows tree      vss}]
+    layout_into [file join $scratch entry] [floorplan_edited {row tree mixed} {rows tree      mixed}]
 } [list 1 "bgr300 layout: $here/entry/floorplan.txt line $row_line: unknown entry rows" {}]
 
 set cell_usage "a cell is 'cell INSTANCE ROW X N|FN'"
-set xq_line [floorplan_line {cell XQ core 232.6 N}]
+set xq_line [floorplan_line {cell XQ core 61.41 N}]
 test layout.garbled.x_comma {
     layout_into [file join $scratch x_comma] \
-        [floorplan_edited {cell XQ core 232.6 N} {cell XQ     core        232,6  N}]
+        [floorplan_edited {cell XQ core 61.41 N} {cell XQ     core        61,41  N}]
 } [list 1 "bgr300 layout: $here/x_comma/floorplan.txt line $xq_line: $cell_usage" {}]
 
 # Tcl reads Inf as a double, and no cell can stand at it
 test layout.garbled.x_infinite {
     layout_into [file join $scratch x_infinite] \
-        [floorplan_edited {cell XQ core 232.6 N} {cell XQ     core        Inf    N}]
+        [floorplan_edited {cell XQ core 61.41 N} {cell XQ     core        Inf    N}]
 } [list 1 "bgr300 layout: $here/x_infinite/floorplan.txt line $xq_line: $cell_usage" {}]
 
 # A bus names its side as a net does, and no margin is called centre
-set bus {bus t 1 61 none XTRIM.t@:up XTREE.t@:down}
+set bus {bus t 1 62 none XTRIM.t@:up XTREE.t@:down}
 test layout.garbled.bus_side {
     layout_into [file join $scratch bus_side] \
-        [floorplan_edited $bus {bus t 1 61   centre XTRIM.t@:up XTREE.t@:down}]
+        [floorplan_edited $bus {bus t 1 62   centre XTRIM.t@:up XTREE.t@:down}]
 } "1 {bgr300 layout: $here/bus_side/floorplan.txt line [floorplan_line $bus]: a bus is *} {}" glob

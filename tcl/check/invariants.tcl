@@ -388,7 +388,15 @@ proc check::place_devices {mag devices} {
         lassign [bbox $boxes] x0 y0 x1 y1
         dict set device cx [expr {($x0 + $x1) / 2.0}]
         dict set device cy [expr {($y0 + $y1) / 2.0}]
-        dict set device array [format "%s %gx%g" [dict get $device model] [expr {($x1 - $x0) * $step}] [expr {($y1 - $y0) * $step}]]
+        set w [expr {($x1 - $x0) * $step}]
+        set l [expr {($y1 - $y0) * $step}]
+
+        # The kit models a res_high_po of length l on a body drawn 0.16 um shorter, which is the
+        # length that Magic extracts, so the printed length puts the 0.16 um back
+        if {[string match *res_high_po* [dict get $device model]]} {
+            set l [expr {$l + 0.16}]
+        }
+        dict set device array [format "%s %gx%g" [dict get $device model] $w $l]
         lappend placed $device
     }
     return $placed
@@ -512,10 +520,12 @@ proc check::arrays {devices} {
 
 # DUMMIES
 # Every lattice position on the outer columns, and on the outer rows of an array of more than one
-# row, must hold a tied-off device.
+# row, must hold a tied-off device. Resistor rows stand head to head, so an outer row sees the
+# same neighbours along it as an inner row, and only the ends of each row are held.
 proc check::dummies {devices} {
     set report {}
     dict for {array members} [arrays $devices] {
+        set ends_only [string match *res* [dict get [lindex $members 0] model]]
         set at {}
         foreach device $members {
             dict set at "[dict get $device cx],[dict get $device cy]" $device
@@ -526,7 +536,7 @@ proc check::dummies {devices} {
         foreach y $ys {
             lappend edge "[lindex $xs 0],$y" "[lindex $xs end],$y"
         }
-        if {[llength $ys] > 1} {
+        if {[llength $ys] > 1 && !$ends_only} {
             foreach x $xs {
                 lappend edge "$x,[lindex $ys 0]" "$x,[lindex $ys end]"
             }
@@ -545,7 +555,7 @@ proc check::dummies {devices} {
             }
         }
         lappend report [dict create array $array columns [llength $xs] rows [llength $ys] \
-            dummies $count missing $missing active $active]
+            edges [expr {$ends_only ? "row ends" : "edges"}] dummies $count missing $missing active $active]
     }
     return $report
 }
@@ -675,7 +685,7 @@ proc check::judge {cell mag_path ext_path {matched 1}} {
 
     foreach array [dummies $devices] {
         dict with array {
-            set summary "$dummies dummies on the edges of $columns x $rows in $array"
+            set summary "$dummies dummies on the $edges of $columns x $rows in $array"
             if {[llength $missing] || [llength $active]} {
                 lappend lines "FAIL $cell dummies: $summary, [llength $missing] edge positions empty, [llength $active] active devices on the edge"
                 incr misses

@@ -26,14 +26,14 @@ namespace eval tamematch {
     # Keys each kind of cell needs, and those it may take
     variable kinds {
         pnp {needed {device unit pattern dummies ring name} optional {}}
-        mos {needed {device unit pattern dummies ring name primitive} optional {diode cascode}}
-        res {needed {device unit units taps dummies ring name} optional {}}
+        mos {needed {device unit pattern dummies ring name primitive} optional {diode cascode parallel}}
+        res {needed {device unit units taps dummies ring name} optional {rows pitch}}
         cap {needed {device unit pattern dummies ring name} optional {}}
         array {needed {device unit pattern dummies ring name} optional {}}
         ring {needed {ring opening name} optional {}}
         tree {needed {primitive levels unit punit ring name} optional {}}
     }
-    variable primitives {diffpair_cc mirror_row}
+    variable primitives {diffpair_cc mirror_row stack}
     variable rings {p n none}
 }
 
@@ -101,8 +101,11 @@ proc tamematch::check_dict {d {where dict}} {
     }
     set needed [dict get $kinds $kind needed]
     set optional [dict get $kinds $kind optional]
-    if {$kind eq "mos" && !([dict exists $d primitive] && [dict get $d primitive] eq "mirror_row")} {
-        set optional {}
+    if {$kind eq "mos"} {
+        set optional [expr {[option $d primitive {}] eq "mirror_row" ? {diode cascode} : {}}]
+        if {[option $d primitive {}] eq "stack"} {
+            lappend needed parallel
+        }
     }
     foreach key $needed {
         if {![dict exists $d $key]} {
@@ -165,10 +168,14 @@ proc tamematch::check_dict {d {where dict}} {
                 }
             }
         }
+        check_pitch $where $d
+        check_rows $where $d
         return $kind
     }
 
-    check_pattern $where [dict get $d pattern]
+    if {$kind ne "mos" || [dict get $d primitive] ne "stack"} {
+        check_pattern $where [dict get $d pattern]
+    }
     if {$kind eq "cap"} {
         if {[pattern_groups [dict get $d pattern]] ne "A" || [string first D [dict get $d pattern]] >= 0 || $dummies != 0} {
             fail $where pattern "'[dict get $d pattern]' with $dummies dummies is not accepted for $device, whose units all lie in parallel; accepted are patterns of A alone with dummies 0"
@@ -178,6 +185,41 @@ proc tamematch::check_dict {d {where dict}} {
         check_mos $where $d
     }
     return $kind
+}
+
+# A wider pitch than the least lets a string's taps line up with the inputs of another cell
+proc tamematch::check_pitch {where d} {
+    if {![dict exists $d pitch]} {
+        return
+    }
+    set pitch [dict get $d pitch]
+    set least [expr {[dict get $d unit w] + [dict get $tamematch::res gap]}]
+    if {![string is double -strict $pitch] || ![on_grid $pitch] || $pitch < $least - 1e-9} {
+        fail $where pitch "'$pitch' is not accepted; accepted values are multiples of 0.005 um from [format %.3f $least], the unit's w and 0.6 um"
+    }
+}
+
+# A string folds into rows of one odd number of unit places, and every row must hold a unit
+proc tamematch::check_rows {where d} {
+    set rows [option $d rows 1]
+    set units [dict get $d units]
+    if {![regexp {^[1-9][0-9]*$} $rows]} {
+        fail $where rows "'$rows' is not accepted; accepted values for $units units are [res_rows_accepted $units]"
+    }
+    if {$rows > $units} {
+        fail $where rows "'$rows' is not accepted for $units units, since every row needs a unit; accepted values are [res_rows_accepted $units]"
+    }
+    set places [res_places $units $rows]
+    set filled [expr {($units + $places - 1) / $places}]
+    if {$filled < $rows} {
+        fail $where rows "'$rows' is not accepted for $units units, which fill $filled rows of $places unit places and leave [expr {$rows - $filled}] with no unit; accepted values are [res_rows_accepted $units]"
+    }
+
+    set clash [res_pin_clash [res_pins $d]]
+    if {[llength $clash] > 0} {
+        lassign $clash a b
+        fail $where rows "'$rows' is not accepted with taps '[dict get $d taps]', since the pins of joints [dict get $a joint] and [dict get $b joint] would share a metal2 column; accepted are rows and taps that give each pin a column of its own"
+    }
 }
 
 proc tamematch::check_mos {where d} {
@@ -191,6 +233,10 @@ proc tamematch::check_mos {where d} {
     if {[dict get $d ring] ne $body} {
         fail $where ring "'[dict get $d ring]' is not accepted for $device, whose body needs an [string toupper $body]+ tap ring; accepted value is $body"
     }
+    if {$primitive eq "stack"} {
+        check_stack $where $d
+        return
+    }
     set groups [pattern_groups [dict get $d pattern]]
     if {$primitive eq "diffpair_cc"} {
         if {$groups ne {A B}} {
@@ -199,9 +245,6 @@ proc tamematch::check_mos {where d} {
         return
     }
 
-    if {[string first / [dict get $d pattern]] >= 0} {
-        fail $where pattern "'[dict get $d pattern]' has more than one row; a mirror_row takes one row"
-    }
     if {[dict exists $d diode]} {
         set diode [dict get $d diode]
         if {$diode ne "none" && $diode ni $groups} {
@@ -212,6 +255,39 @@ proc tamematch::check_mos {where d} {
         if {[catch {check_unit $where $device [dict get $d cascode]} message]} {
             return -code error -errorcode {TAMEMATCH cascode} [string map {"key unit:" "key cascode:"} $message]
         }
+    }
+}
+
+# Each row of a stack's pattern is one chain of devices in series, from its source end
+proc tamematch::check_stack {where d} {
+    set pattern [dict get $d pattern]
+    if {![regexp {^[A-Z]+(/[A-Z]+)*$} $pattern]} {
+        fail $where pattern "'$pattern' is not a stack pattern; accepted are chains of capital device letters split by /, each from its source end"
+    }
+    if {[string first D $pattern] >= 0} {
+        fail $where pattern "'$pattern' holds D, which names a dummy; a stack takes none, so accepted are letters other than D"
+    }
+    set seen {}
+    foreach letter [split [string map {/ {}} $pattern] {}] {
+        if {$letter in $seen} {
+            fail $where pattern "'$pattern' names device $letter twice; accepted is each letter once"
+        }
+        lappend seen $letter
+    }
+
+    set dummies [dict get $d dummies]
+    if {$dummies != 0} {
+        fail $where dummies "'$dummies' is not accepted for a stack, whose devices are not matched; accepted value is 0"
+    }
+    set parallel [dict get $d parallel]
+    if {![regexp {^[1-4]$} $parallel]} {
+        fail $where parallel "'$parallel' is not accepted; accepted values are whole numbers 1 to 4"
+    }
+
+    # A chain's strips have taps only above and below them
+    set span [format %g [expr {$parallel * [dict get $d unit w]}]]
+    if {$span > 28.0} {
+        fail $where parallel "'$parallel' strips of w [dict get $d unit w] span $span um, which leaves diffusion more than 15 um from a tap; accepted is parallel times w up to 28 um"
     }
 }
 

@@ -1,17 +1,4 @@
-# res_high_po strings in one row, drawn from Magic's layers. Every length is in um.
-
-namespace eval tamematch {
-    # A unit stands with its body along y between two 2.16 um contact heads. The kit models the
-    # drawn body plus 0.16 um, so a unit of length l has a body of l - 0.16.
-    variable res {
-        head 2.16
-        gap 0.6
-        clearance 1.0
-        ring 1.27
-        stub 0.5
-        reach 1.0
-    }
-}
+# res_high_po strings in rows of units in series, drawn from Magic's layers. Every length is in um.
 
 proc tamematch::draw_res_head {x y w} {
     variable res
@@ -21,73 +8,88 @@ proc tamematch::draw_res_head {x y w} {
     rect metal1 [expr {$x + 0.05}] [expr {$y + 0.025}] [expr {$x + $w - 0.05}] [expr {$y + $head - 0.025}]
 }
 
+# Metal1 along the heads of one row from column first to column last
+proc tamematch::draw_res_strap {frame row top first last} {
+    variable res
+    set y [res_head_y $frame $row $top]
+    rect metal1 [expr {[res_x $frame $first] + 0.05}] [expr {$y + 0.025}] \
+        [expr {[res_x $frame $last] + [dict get $frame w] - 0.05}] [expr {$y + [dict get $res head] - 0.025}]
+}
+
 proc tamematch::draw_res_string {d} {
     variable res
     dict with res {}
-    set w [dict get $d unit w]
-    set body [expr {[dict get $d unit l] - 0.16}]
-    set count [dict get $d units]
-    set dummies [dict get $d dummies]
-    set pitch [expr {$w + $gap}]
-    set total [expr {$count + 2 * $dummies}]
-
-    # The ring's inner edge sits a clearance away from the heads
-    set x0 $clearance
-    set y0 $clearance
-    set top [expr {$y0 + 2 * $head + $body}]
-    set inner_right [expr {$x0 + $total * $pitch - $gap + $clearance}]
-    set inner_top [expr {$top + $clearance}]
+    set frame [res_frame $d]
+    dict with frame {}
+    set body [expr {$height - 2 * $head}]
 
     # UNITS
-    for {set i 0} {$i < $total} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
-        draw_res_head $x $y0 $w
-        rect xhrpoly $x [expr {$y0 + $head}] [expr {$x + $w}] [expr {$y0 + $head + $body}]
-        draw_res_head $x [expr {$y0 + $head + $body}] $w
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [res_head_y $frame $row 0]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [res_x $frame $column]
+            draw_res_head $x $y $w
+            rect xhrpoly $x [expr {$y + $head}] [expr {$x + $w}] [expr {$y + $head + $body}]
+            draw_res_head $x [expr {$y + $head + $body}] $w
+        }
     }
 
-    # Dummies tied by metal1 to the ring on their side
-    for {set i 0} {$i < $dummies} {incr i} {
-        set left [expr {$x0 + $i * $pitch}]
-        set right [expr {$x0 + ($total - 1 - $i) * $pitch}]
-        foreach y [list $y0 [expr {$y0 + $head + $body}]] {
+    # Dummies tied by metal1 to the ring on their side. The places left over at the end of the
+    # last row join the end dummies beside them.
+    for {set row 0} {$row < $rows} {incr row} {
+        set left_end [expr {$dummies - 1}]
+        set right_start [expr {$columns - $dummies}]
+        if {$row == $rows - 1 && $row % 2 == 0} {
+            set right_start [expr {$dummies + $last_row_units}]
+        } elseif {$row == $rows - 1} {
+            set left_end [expr {$dummies + $places - 1 - $last_row_units}]
+        }
+        foreach top {0 1} {
+            set y [res_head_y $frame $row $top]
+            set y0 [expr {$y + 0.025}]
             set y1 [expr {$y + $head - 0.025}]
-            rect metal1 0 [expr {$y + 0.025}] [expr {$left + $w - 0.05}] $y1
-            rect metal1 [expr {$right + 0.05}] [expr {$y + 0.025}] $inner_right $y1
+            if {$left_end >= 0} {
+                rect metal1 0 $y0 [expr {[res_x $frame $left_end] + $w - 0.05}] $y1
+            }
+            if {$right_start < $columns} {
+                rect metal1 [expr {[res_x $frame $right_start] + 0.05}] $y0 $inner_right $y1
+            }
         }
     }
 
     # JOINTS
-    # Unit i of the string joins unit i+1 at the top after an odd unit and at the bottom after an
-    # even one. A joint with a pin rises on metal2 past the ring.
-    set pins [ports $d]
-    set below [expr {-$ring - $reach}]
-    set above [expr {$inner_top + $ring + $reach}]
-    for {set joint 0} {$joint <= $count} {incr joint} {
-        set at_top [expr {$joint % 2 == 1}]
-        set y [expr {$at_top ? $y0 + $head + $body : $y0}]
-        set first [expr {$x0 + ($dummies + max($joint - 1, 0)) * $pitch}]
-        set last [expr {$x0 + ($dummies + min($joint, $count - 1)) * $pitch}]
-        rect metal1 [expr {$first + 0.05}] [expr {$y + 0.025}] [expr {$last + $w - 0.05}] [expr {$y + $head - 0.025}]
+    # A joint where two rows meet is a metal1 strap up from the lower row's top head to the upper
+    # row's bottom head, in one column.
+    for {set joint 0} {$joint <= $units} {incr joint} {
+        set heads [res_joint_heads $frame $joint]
+        foreach one $heads {
+            draw_res_strap $frame {*}$one
+        }
+        if {[llength $heads] == 2} {
+            lassign $heads lower
+            set x [res_x $frame [lindex $lower 2]]
+            set y [res_head_y $frame [lindex $lower 0] 1]
+            rect metal1 [expr {$x + 0.05}] [expr {$y + $head - 0.025}] [expr {$x + $w - 0.05}] \
+                [expr {$y + $head + $row_gap + 0.025}]
+        }
+    }
 
-        set net [res_net $d $joint]
-        if {$net ni $pins} {
-            continue
-        }
-        set xc [expr {($first + $last + $w) / 2.0}]
-        set half [expr {$stub / 2.0}]
-        set ym [expr {$y + $head / 2.0}]
+    # PINS
+    # Each pin rises or falls on metal2 from its head past the ring
+    foreach pin [res_pins $d] {
+        dict with pin {}
         rect via1 [expr {$xc - 0.15}] [expr {$ym - 0.3}] [expr {$xc + 0.15}] [expr {$ym + 0.3}]
-        if {$at_top} {
-            rect metal2 [expr {$xc - $half}] [expr {$ym - 0.4}] [expr {$xc + $half}] $above
-            set pin [list [expr {$xc - $half}] [expr {$above - $reach / 2.0}] [expr {$xc + $half}] $above]
+        rect metal2 {*}$box
+        lassign $box x0 y0 x1 y1
+        if {$top} {
+            set y0 [expr {$y1 - $reach / 2.0}]
         } else {
-            rect metal2 [expr {$xc - $half}] $below [expr {$xc + $half}] [expr {$ym + 0.4}]
-            set pin [list [expr {$xc - $half}] $below [expr {$xc + $half}] [expr {$below + $reach / 2.0}]]
+            set y1 [expr {$y0 + $reach / 2.0}]
         }
-        port_label $net metal2 {*}$pin [expr {[lsearch $pins $net] + 1}] signal
+        port_label $net metal2 $x0 $y0 $x1 $y1 $index signal
     }
 
     draw_ring p 0 0 $inner_right $inner_top $ring
-    port_label vss metal1 [expr {-$ring}] [expr {-$ring}] [expr {$inner_right + $ring}] 0 [llength $pins] ground
+    port_label vss metal1 [expr {-$ring}] [expr {-$ring}] [expr {$inner_right + $ring}] 0 \
+        [llength [ports $d]] ground
 }

@@ -37,6 +37,11 @@ proc tamematch::ports {d} {
         mos {
             if {[dict get $d primitive] eq "diffpair_cc"} {
                 set ports [concat [lmap g $groups {string cat d $g}] [lmap g $groups {string cat g $g}] s]
+            } elseif {[dict get $d primitive] eq "stack"} {
+                set ports g
+                foreach chain [stack_chains $d] {
+                    lappend ports [stack_node $chain 0] [stack_node $chain [llength $chain]]
+                }
             } else {
                 set ports g
                 if {[option $d cascode none] ne "none"} {
@@ -118,6 +123,9 @@ proc tamematch::write_spice {d source path} {
 # Kit pin order d g s b
 proc tamematch::mos_instances {d model} {
     set rail [rail_of [dict get $d ring]]
+    if {[dict get $d primitive] eq "stack"} {
+        return [stack_instances $d $model $rail]
+    }
     set mirror [expr {[dict get $d primitive] eq "mirror_row"}]
     set cascode [option $d cascode none]
     set diode [option $d diode none]
@@ -152,6 +160,41 @@ proc tamematch::mos_instances {d model} {
                 }
             }
             lappend lines "$name [join $nets { }] $rail $model w=$w l=$l"
+        }
+    }
+    return $lines
+}
+
+# Chains of a stack, each a list of device letters from its source end
+proc tamematch::stack_chains {d} {
+    return [lmap row [split [dict get $d pattern] /] {split $row {}}]
+}
+
+# Net of node k of a chain, counted from its source end: the ends are ports, and the node between
+# devices X and Y is nxy
+proc tamematch::stack_node {chain k} {
+    if {$k == 0} {
+        return s[string tolower [lindex $chain 0]]
+    }
+    if {$k == [llength $chain]} {
+        return d[string tolower [lindex $chain end]]
+    }
+    return n[string tolower [lindex $chain [expr {$k - 1}]][lindex $chain $k]]
+}
+
+# Every device is its parallel units side by side, and the devices of a chain run in series
+proc tamematch::stack_instances {d model rail} {
+    set w [dict get $d unit w]
+    set l [dict get $d unit l]
+    set lines {}
+    foreach chain [stack_chains $d] {
+        set k 0
+        foreach letter $chain {
+            set source [stack_node $chain $k]
+            set drain [stack_node $chain [incr k]]
+            for {set i 1} {$i <= [dict get $d parallel]} {incr i} {
+                lappend lines "XM$letter$i $drain g $source $rail $model w=$w l=$l"
+            }
         }
     }
     return $lines

@@ -1,0 +1,7 @@
+module bgr300 (
+    input real vdd,
+    input real vss,
+    output real vref,
+    input [0:5] trim
+);
+endmodule
