@@ -10,7 +10,17 @@ CLOAD vref 0 5p
 .param step_limit = {ramp > 10u ? 10u : 2u}
 .tran 2u {ramp + 1m} 0 {step_limit}
 
+* A slow ramp runs with Gear integration. With the trapezoidal rule the 1 ms ramp at fs_125 takes
+* nanosecond steps for minutes near 1 us, where the supply is a few millivolts and the stacks'
+* inner nodes hang on leakage alone. A fast ramp keeps the trapezoidal rule, since Gear at the
+* 2 us step limit moved the settle time at ss_27 from 30.2 to 38.7 us, against 30.7 and 31.0 us
+* for the two at a 0.5 us limit.
+.csparam slow = {ramp > 10u ? 1 : 0}
+
 .control
+if slow > 0.5
+  option method=gear
+end
 run
 wrdata startup.txt v(vref)
 .endc

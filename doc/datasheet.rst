@@ -1,7 +1,7 @@
 bgr300 datasheet
 ================
 
-bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The step is the LSB at tt_27 that the Verilog model takes from the signoff run of commit 987eb5a. The block is 539.6 x 584.2 um, and the specification gives its supply current.
+bgr300 is a trimmed 300 mV bandgap reference for supplies of 3.0 to 3.6 V, drawn on SKY130's 5 V devices from the tamematch primitives alone. A six-bit code moves the output in steps of 0.905 mV over 57 mV, so a part can be trimmed to within 1 mV of 300 mV at 27 C. The step is the LSB at tt_27 that the Verilog model takes from the signoff run of commit 987eb5a. The block is 403.0 x 349.5 um, and the specification gives its supply current.
 
 Release 1 is not cut yet. Every row below is judged on the netlist extracted from the layout, and the specification says which rows are missed and which of them stand in signoff/pending.
 
@@ -58,12 +58,12 @@ Views
      - the lef check and the rebuilt check of ``signoff run``, and the lef_not_rebuilt fault
    * - xschem symbol
      - bgr/bgr300.sym
-     - tests/views.test netlists it with the kit's xschemrc and compares the call with the schematic's ports
+     - tests/views.test netlists it with the kit's xschemrc, compares the call with the schematic's ports, and simulates a testbench drawn from it at code 32, tt and 27 C against signoff's dc bench
    * - Verilog model
      - bgr/bgr300.v
      - ``make model`` holds its 64 codes within 0.1 LSB of the trimdnl bench's table at tt_27
 
-The schematic and the LEF name the trim pins trim[5] to trim[0]. The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's order, and the Verilog model takes the code as the bus trim[5:0]. It takes vdd, vss and vref as real ports, as Icarus Verilog 13 does with ``-g2012``. It gives vref from the code with the untrimmed output and the LSB at tt_27, and puts vss on vref with a warning while vdd - vss is under 3.0 V or the code holds an unknown bit.
+The schematic and the LEF name the trim pins trim[5] to trim[0]. The LEF gives vref as an output, the trim pins as inputs, and vdd and vss as power and ground over the full metal1 spines on the block's right and left edges. tests/views.test holds the port names and directions of the LEF, the symbol, the model and the schematic to one list. The symbol's bus trim[5:0] netlists as trim[5] to trim[0], in the schematic's order, and the Verilog model takes the code as the bus trim[5:0]. It takes vdd, vss and vref as real ports, as Icarus Verilog 13 does with ``-g2012``. It gives vref from the code with the untrimmed output and the LSB at tt_27, and puts vss on vref while vdd - vss is under 3.0 V or the code holds an unknown bit. Above 3.6 V vref still follows the code. Each of the three conditions, a supply under 3.0 V, a supply over 3.6 V and an unknown code, warns once as it begins and again each time it begins anew, so a code that went unknown while the supply was low is reported when the supply returns.
 
 Specification
 -------------

@@ -21,30 +21,29 @@ tests/wiring.test holds the report to totals worked by hand on a small netlist, 
 Present layout
 --------------
 
-``make wiring`` on the present layout, at commit 750261b, gave this report:
+``make wiring`` on the present layout, at commit 2958679, gave this report:
 
 .. code-block:: text
 
    Wiring capacitance from build/extracted/bgr300.spice
 
    net     wiring fF  largest partners in fF
-   gate      790.522  x 382.310, vdd 163.510, nb 46.581
-   x         640.575  gate 382.310, vss 101.760, qb 56.716
-   vref       23.887  vss 10.505, por2 9.838, trim5 0.659
-   a         378.573  vdd 108.540, vss 64.262, b 52.389
-   b         355.194  vdd 104.640, vss 57.979, a 52.389
+   gate      850.230  x 377.360, vdd 171.810, vss 111.160
+   x         611.605  gate 377.360, vss 110.380, load 49.501
+   vref       22.885  vss 14.841, vdd 3.465, trim[5] 0.796
+   a         261.681  b 75.879, vdd 75.444, vss 46.180
+   b         219.016  a 75.879, vdd 70.958, t63 25.207
 
    figure                                          value  unit
-   vref wiring plus the 5 pF load               5023.887  fF
+   vref wiring plus the 5 pF load               5022.885  fF
    vref settle budget, total under             17000.000  fF
-   vref margin                                 11976.113  fF
+   vref margin                                 11977.115  fF
    vref settle budget                                met
-   a less b, of the mean of a and b                6.372  %
+   a less b, of the mean of a and b               17.752  %
 
-- vref's wiring is small beside its load, so the budget is met with most of it to spare. Since vref_discharge sits left of the tree in the top row, vref also runs on a metal4 track in the channel above that row, beside por2, which adds about 19 fF, 9.8 fF of it to por2.
-- Of the capacitance between gate and x, 323.2 fF lies inside mim_comp, between its plates outside the MIM dielectric, as signoff's extraction of mim_comp alone shows. It adds to the Miller capacitance of the 30 units.
-- x now couples 56.7 fF to qb, whose track runs up to comp_p in the pair row. The loop bench reads 80.4 degrees at ss_m40 and 3.0 V with it, against 80.8 before.
-- a and b are not drawn alike. Beyond their totals, their neighbours differ. On the layout before the present start-up, a ran beside the injection's last node inject7 with 30.4 fF and beside keep with 21.8 fF, and b beside gate and x with 38.9 and 33.1 fF. We have not read these partners again.
+- vref's wiring is small beside its load, so the budget is met with most of it to spare. vref_discharge sits beside the tree in the top row, and vref joins it on a metal4 track in the channel above that row.
+- Of the capacitance between gate and x, 323.2 fF lies inside mim_comp, between its plates outside the MIM dielectric, as signoff's extraction of mim_comp alone showed on the layout before. It adds to the Miller capacitance of the 30 units. The rest runs where the two nets' columns and tracks lie side by side on the 0.8 and 0.9 um pitches.
+- a and b are not drawn alike. In the packed floorplan a also runs to inject_p in the string row, on a column of its own in the right margin, and the two couple 75.9 fF to each other on neighbouring tracks in the channel between the mirror and the core row. a less b reads 17.8 %, against 6.4 % on the layout of fourteen rows. The loop and start-up rows are judged with this wiring in ``signoff run``.
 
 Hand check of vref
 ------------------
@@ -52,7 +51,7 @@ Hand check of vref
 vref leaves the trim tree's output on a metal3 riser of the tree's 0.6 um trunk width. A port leg of the same width rises from the tree's pin to the top edge of the block. The tree sits in the top row, so both are short.
 
 - The riser starts on the output's metal1 strap 2.67 um below the tree's top edge.
-- The leg starts at the foot of the tree's 0.6 um pin and rises 4.6 um to the block's top edge. The channel above the top row is 4.0 um high, two gaps of 1.5 um and one 1 um track for the tree's vdd.
+- The leg starts at the foot of the tree's 0.6 um pin and rises 4.6 um to the block's top edge. On that layout the channel above the top row was 4.0 um high, two gaps of 1.5 um and one 1 um track for the tree's vdd.
 - The metal3 thus runs 6.67 um, from 578.50 to 585.17 um in the block, an area of 4.002 um2 with 14.54 um of edge.
 
 The kit gives metal3 an area capacitance of 12.37 aF/um2 and a fringe of 40.99 aF/um to the substrate (the sky130A Magic technology, extract section, metal3, and the same figures in the sky130_fd_sc_hd technology LEF, layer met3).
@@ -73,7 +72,7 @@ The kit gives metal3 an area capacitance of 12.37 aF/um2 and a fringe of 40.99 a
      - 460.4 aF
      - 1.000
 
-The hand check below was made on the layout before vref_discharge, when vref's total read 4.541 fF. The riser and the leg it covers did not change. The hand figure and that total differ by a factor of 7, far more than 1.5. The metal3 wire is only a small part of the net, and most of vref lies inside the tree.
+The hand check below was made on the layout of fourteen rows before vref_discharge, when vref's total read 4.541 fF. We have not repeated it on the packed floorplan, where the channel above the tree and so the leg are shorter. The hand figure and that total differ by a factor of 7, far more than 1.5. The metal3 wire is only a small part of the net, and most of vref lies inside the tree.
 
 - vref includes the tree's output node, a metal1 strap of 1.3 x 10.3 um over the drains of the last mux, with 2.24 um2 of local interconnect and a metal2 landing. The node of vref in signoff's flat extraction holds exactly the hand's metal3, 4.002 um2 and 14.54 um of edge, beside these.
 - The strap crosses the metal2 gate tracks of every level, which run the full width of the tree. Its couplings to trim1 to trim5 (1.264 fF), to their complements xtree_trimb1 to xtree_trimb5 (1.195 fF), to the inputs of the last mux xtree_l5_0 and xtree_l5_1 (0.601 fF) and to vdd (0.145 fF) make up 3.204 fF of the total. The rest goes to vss.

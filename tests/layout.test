@@ -12,8 +12,8 @@ close $handle
 # Number of the one line of the real floorplan that reads as these words
 proc floorplan_line {words} {
     global floorplan
-    set lines [lmap line [split $floorplan \n] {regexp -all -inline {\S+} $line}]
-    set found [lsearch -all -exact $lines $words]
+    set lines [lmap line [split $floorplan \n] {join [regexp -all -inline {\S+} $line]}]
+    set found [lsearch -all -exact $lines [join $words]]
     if {[llength $found] != 1} {
         error "floorplan: [llength $found] lines read '$words'"
     }
