@@ -333,7 +333,7 @@ The supply current rose from 9.3 to 11.5 uA at tt_27 and 3.6 V with this start-u
 Figures after extraction
 ------------------------
 
-From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commit f67bcfe, every row judged on the extracted netlist, beside the schematic's figures of the table above. The start-up and release rows' schematic figures are those of the present start-up, from ``signoff sim signoff/bgr300.toml startup release --schematic`` on the same tree.
+From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commit 8fa2dbc, every row judged on the extracted netlist, beside the schematic's figures of the table above. The start-up and release rows' schematic figures are those of the present start-up, from ``signoff sim signoff/bgr300.toml startup release --schematic`` on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -345,11 +345,11 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commi
    * - untrimmed_sigma_3v0, untrimmed_sigma_3v6
      - at most 4 mV
      - 2.30 mV
-     - 2.22 mV over 40 samples at tt_27
+     - 2.59 mV over 40 samples at tt_27
    * - trimmed_error
      - -1 to 1 mV
      - 0.54 mV
-     - -0.79 mV at tt_27 sample 9
+     - -0.65 mV at tt_27 sample 16
    * - trimmed_error_corners
      - -1 to 1 mV
      - -0.44 mV
@@ -365,7 +365,7 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commi
    * - line_regulation
      - at most 1 mV
      - 0.093 mV
-     - 0.097 mV at ff_rc_high_m40 and 3.0 V
+     - 0.188 mV at ff_125 and 3.0 V
    * - supply_current_typical
      - at most 20 uA
      - 11.5 uA
@@ -377,7 +377,7 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commi
    * - startup_settle
      - at most 50 us
      - 31.2 us
-     - 36.2 us at ff_rc_high_m40, 3.0 V, 1 us ramp
+     - 35.4 us at ff_rc_high_m40, 3.0 V, 1 us ramp
    * - startup_not_stuck
      - at least 250 mV
      - 299.4 mV
@@ -385,27 +385,27 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commi
    * - startup_settle_mismatch
      - at most 50 us
      - 31.0 us
-     - 33.8 us at ss_m40 sample 3
+     - 33.6 us at ss_m40 sample 11
    * - startup_not_stuck_mismatch
      - at least 250 mV
      - 295.0 mV
-     - 297.0 mV at tt_m40 sample 2
+     - 296.5 mV at tt_m40 sample 6
    * - startup_settle_mismatch_1m (own)
      - at most 50 us
      - 5.3 us
-     - 6.6 us at ss_m40 sample 1
+     - 7.0 us at tt_m40 sample 6
    * - trim_bit_weight
      - at most 0.5 LSB
      - 0.0089 LSB
-     - 0.0122 LSB at fs_27
+     - 0.0115 LSB at fs_27
    * - trim_dnl_low, trim_dnl_high
      - -0.5 to 0.5 LSB
      - -0.002 and 0.0007 LSB
-     - -0.0032 and 0.0014 LSB at ff_27
+     - -0.0031 and 0.0012 LSB at tt_27
    * - loop_phase_margin (own)
      - at least 45 degrees
      - 83.1 degrees
-     - 80.4 degrees at ss_m40 and 3.0 V
+     - 82.3 degrees at ff_m40 and 3.0 V
    * - loop_gain (own, stretch)
      - at least 80 dB
      - 53.9 dB, missed
@@ -421,11 +421,11 @@ From ``signoff run signoff/bgr300.toml`` on the present layout, the run of commi
    * - release_point (own)
      - 50 to 90 %
      - 68.5 to 72.6 %
-     - 69.1 to 72.7 %, least at ss_m40 and 3.0 V
+     - 68.6 to 72.6 %
    * - psrr_1k (stretch)
      - at least 50 dB
      - 33.4 dB, missed
-     - 32.5 dB at sf_125 and 3.6 V, missed
+     - 32.4 dB at sf_125 and 3.0 V, missed
    * - noise_01_10 (stretch)
      - at most 10 uV rms
      - 51.3 uV rms, missed
@@ -443,15 +443,16 @@ A figure that moved by more than a tenth of its margin between the schematic and
 - tc_box, 37.7 to 48.7 ppm/C. The extraction gives every device its drain and source areas, which the cells' subcircuits leave out, and at 125 C the junction leakage of the trim tree's diffusions on the taps and on vref pulls vref down by 1.9 mV at ff_27 and 3.0 V. With the tree's areas removed from the extracted netlist, vref at 125 C comes back to 301.0 mV, the schematic's figure. Wiring capacitance plays no part in a dc sweep.
 - startup_settle, 31.2 to 36.2 us at ff_rc_high_m40, 3.0 V and the 1 us ramp, and startup_settle_mismatch, 31.0 to 33.8 us. With its 8,561 wiring capacitors taken out of a copy of that run's extracted netlist, the point reads 33.3 us, so the wiring gives 2.9 us of the move and the rest of the extraction, where the devices carry the drain and source areas that the cells' subcircuits leave out, the other 2.1 us. The comparator that read R1a moved from 38.0 to 53.2 us, and Earlier start-up designs gives why.
 - loop_phase_margin, 83.1 to 80.4 degrees at ss_m40 and 3.0 V, and 78.4 degrees on the first layout, before replica_n and por_clamp moved beside the amplifier and took 62 fF off x. The wiring on gate and x does it, 788 and 638 fF of which 382 fF lies between the two. The loop bench on that netlist reads 88.3 degrees without the capacitors on those two nets and 83.6 degrees without any wiring capacitor.
-- untrimmed_sigma, 2.30 to 2.22 mV, and trimmed_error, 0.54 to -0.79 mV. The mismatch draw of a sample depends on the order of the devices in the netlist, and the extracted netlist numbers them anew. The first layout, before replica_n and por_clamp moved beside the amplifier, read 2.30 mV on its 40 samples, the schematic's figure to 0.03 %, yet its sample 37 read 304.28 mV untrimmed against 300.00 mV on the schematic. Moving two cells renumbered the devices again and gave 2.74 mV, and the start-up cells of the present layout give 2.22 mV. The 40 samples are thus another draw each time, and the sample sigma of 40 draws spreads by about 11 % on its own.
-- release_point, 68.5 to 72.6 % on the schematic and 69.1 to 72.7 % after extraction, moved by under a point. On the 20 locked samples the spread widened from 62.3 to 80.3 % on the schematic to 56.4 to 80.2 % after extraction, since the extracted netlist numbers the devices anew and so draws other samples.
+- untrimmed_sigma, 2.30 to 2.59 mV, and trimmed_error, 0.54 to -0.65 mV. The mismatch draw of a sample depends on the order of the devices in the netlist, and the extracted netlist numbers them anew. The first layout, before replica_n and por_clamp moved beside the amplifier, read 2.30 mV on its 40 samples, the schematic's figure to 0.03 %, yet its sample 37 read 304.28 mV untrimmed against 300.00 mV on the schematic. Moving two cells renumbered the devices again and gave 2.74 mV, the start-up cells of the fourteen-row layout gave 2.22 mV, and the packed floorplan gives 2.59 mV in the run of commit 8fa2dbc. The 40 samples are thus another draw each time, and the sample sigma of 40 draws spreads by about 11 % on its own.
+- line_regulation, 0.093 mV on the schematic, 0.097 mV on the fourteen-row layout and 0.188 mV at ff_125 and 3.0 V on the packed floorplan. The move is a tenth of the margin, and we have not yet edited a netlist to find its cause. The start-up stacks' inner nodes, which are now inside their cells with little capacitance and leak at 125 C, are the first suspect.
+- release_point, 68.5 to 72.6 % on the schematic and 68.6 to 72.6 % after extraction, moved by under a point. On the 20 locked samples the spread widened from 62.3 to 80.3 % on the schematic to 56.4 to 80.2 % after extraction, since the extracted netlist numbers the devices anew and so draws other samples.
 
 The other rows moved by less than a tenth of their margin.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-``signoff run`` plants eight faults on every run, each from a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Each entry names the cheapest row that catches it, and signoff checks that the row passes without the fault. The eighth, lef_not_rebuilt, widens the channel gap in a copy and must fail the rebuilt check, which it did in the run of commit f67bcfe. The figures below are from the run of the commit that added the three faults, on the extracted netlist of each faulted copy, but for no_startup's:
+``signoff run`` plants eight faults on every run, each from a patch in tests/faults/ whose first lines say that it is a deliberate test bug. Each entry names the cheapest row that catches it, and signoff checks that the row passes without the fault. The eighth, lef_not_rebuilt, widens the channel gap in a copy and must fail the rebuilt check, which it did in the runs of commits f67bcfe and 8fa2dbc. On the packed floorplan, in the run of commit 8fa2dbc, with no_startup and lef_not_rebuilt written anew for the new schematic and assembly, all eight were caught, no_startup by startup_not_stuck at 0.43 mV with 37 of 64 points under 250 mV. The figures below are from the run of the commit that added the three faults, on the extracted netlist of each faulted copy, but for no_startup's:
 
 .. list-table::
    :header-rows: 1
@@ -568,12 +569,14 @@ Earlier changes made room for the faults and for the layout:
 - The trim bench read eleven ops in its first run. It now reads the untrimmed op and then codes 32, 0, 63 and each bit flipped from one transient in the same deck, and the untrimmed points at 3.0 and 3.6 V in the second run. Sample 37 at tt_27 gives the same untrimmed output, code and trimmed error as before and a bit-weight error of 0.1254 against 0.1234 LSB, in 22 s against 49 s.
 - Every simulation runs on KLU, which took 14 % off a start-up run. The dc bench goes back to the sparse solver, since the kit's noise analysis does not run under KLU.
 
+On the packed floorplan the 1 ms ramp at fs_125 stalled under the trapezoidal rule, with nanosecond steps near 1 us where the supply is a few millivolts and the start-up stacks' inner nodes hang on leakage alone. One such run had not finished after 4.5 minutes. The start-up bench now runs its slow ramps with Gear integration and keeps the trapezoidal rule on the 1 us ramp, where Gear at the 2 us step limit moved the settle time at ss_27 from 30.2 to 38.7 us. At a 0.5 us limit the two rules read 30.7 and 31.0 us there. Gear's run at fs_125, 3.0 V and the 1 ms ramp took 110 s alone, so the bench's minutes went from 1.2 to 5.5. In the run of commit 8fa2dbc, eight runs at a time, the bench's 144 runs took 22.2 minutes, the slowest 84 s.
+
 The bench minutes are about three times each bench's slowest run on a quiet machine, from single runs of the extracted netlist.
 
 Monte Carlo
 -----------
 
-``make mc RUNS=300 JOBS=6`` at commit 8842818 ran the trim bench at tt_27 on 300 mismatch samples of the extracted netlist with the present start-up, six runs at a time while the timed ``signoff run -j 2`` shared the machine, so we give no CPU figure for it. Its report and the histogram of the untrimmed output, build/mc/report.txt and build/mc/untrimmed.png, name that run:
+We have not run ``make mc`` on the packed floorplan. ``make mc RUNS=300 JOBS=6`` at commit 8842818 ran the trim bench at tt_27 on 300 mismatch samples of the extracted netlist of the fourteen-row layout with the present start-up, six runs at a time while the timed ``signoff run -j 2`` shared the machine, so we give no CPU figure for it. Its report and the histogram of the untrimmed output, build/mc/report.txt and build/mc/untrimmed.png, name that run:
 
 .. list-table::
    :header-rows: 1
@@ -708,5 +711,5 @@ Open items
 ----------
 
 - The over-temperature rows of the locked limits are not measured, since ot is not built yet. The broken loop with start held high has a right-half-plane pole at ff_rc_high_m40 and 3.6 V, whose source we have not found (Start-up).
-- loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.097 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
+- loop_gain reads 53.9 to 54.8 dB against the 80 dB of the architecture's budget. bias_p's gate follows the mirror through bias_n, so the second stage's output follows a current ratio and the stage adds only a few dB. Line regulation, which the budget row guards, reads 0.188 mV at worst. Raising the gain needs a second-stage load whose bias does not follow the mirror gate, which the self-biased core has no source for.
 - The supply rejection at 1 kHz (32 to 35 dB) and the noise (19 to 51 uV rms) miss their stretch rows, and so does the area, 140,870 um2.

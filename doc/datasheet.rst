@@ -68,11 +68,11 @@ The schematic and the LEF name the trim pins trim[5] to trim[0]. The LEF gives v
 Specification
 -------------
 
-Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run -j 2`` at commit f67bcfe in a clean clone. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them. ``make datasheet_check``, in ``make test``, fails when the last ``signoff run`` gives any other figure or row.
+Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run -j 8`` at commit 8fa2dbc, on the packed floorplan. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them. ``make datasheet_check``, in ``make test``, fails when the last ``signoff run`` gives any other figure or row.
 
 Every binding row is met. Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending. The over-temperature rows are not measured, since ot is not built yet, and stand in signoff/pending too.
 
-The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. In the ``signoff run -j 2`` at commit f67bcfe it read 51.3 uV rms at worst, at sf_m40 and 3.6 V, and missed its stretch limit. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The direct reading at vref is therefore not a valid figure, so the dc bench prints it apart, judged by no row, and we give no figure for it.
+The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. In the ``signoff run -j 8`` at commit 8fa2dbc it read 51.3 uV rms at worst, at sf_m40 and 3.6 V, and missed its stretch limit. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The direct reading at vref is therefore not a valid figure, so the dc bench prints it apart, judged by no row, and we give no figure for it.
 
 .. include:: figures/spec_table.rst
 
@@ -91,7 +91,7 @@ The trim bench runs the same steps on each corner and sample.
 Plots
 -----
 
-benches/datasheet.py draws these from the run folders of the signoff run that the specification names and from the last ``make mc``, and each plot's title names its run.
+benches/datasheet.py draws these from the run folders of the signoff run that the specification names and from the last ``make mc``, and each plot's title names its run. The first three are from the run of commit 8fa2dbc. The histogram is from the ``make mc`` of the fourteen-row layout, which we have not run again on the packed floorplan.
 
 .. figure:: figures/tc.png
 
@@ -103,7 +103,7 @@ benches/datasheet.py draws these from the run folders of the signoff run that th
 
 .. figure:: figures/startup.png
 
-   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies, at ff_rc_high_m40 with 3.0 V, the slowest point of the corners at 36.2 us, and at ss_m40 with 3.0 V, the corner of the slowest mismatch sample.
+   vref on the 1 us and the 1 ms supply ramps with a 5 pF load, at tt_27 on both supplies, at ff_rc_high_m40 with 3.0 V, the slowest point of the corners at 35.4 us, and at ss_m40 with 3.0 V, the corner of the slowest mismatch sample.
 
 .. figure:: figures/mc.png
 
