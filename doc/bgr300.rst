@@ -68,7 +68,7 @@ The rows, from the bottom of the block up:
 Three changes took the block from 539.6 x 584.2 um to its present size.
 
 - Every resistor string but string_trim is folded into rows, eight for the degeneration resistors and string_low, nine for R1a and R1b and seven for R2, so that each stands as tall as mim_comp and mirror_row beside it. R1 went from 452.9 x 12.4 um to 59.4 x 69.0 um.
-- startup_p and inject_p are stacks, one diffusion a chain with its nodes inside the cell, in place of mirror rows whose devices the block joined in series. They went from 477.9 x 24.8 and 430.3 x 23.0 um to 99.1 x 14.7 and 175.9 x 6.6 um, and ten block nets went with them.
+- startup_p and inject_p are stacks, one diffusion a chain with its nodes inside the cell, in place of mirror rows whose devices the block joined in series. They went from 477.9 x 24.8 and 430.3 x 23.0 um to 99.1 x 14.7 and 175.9 x 6.6 um, and thirteen block nets went with them.
 - string_trim's units stand on the trim tree's 2.2 um input pitch, so its taps rise straight into the tree and the channel between them holds four tracks in place of 63.
 
 The core sits in the core row with pnp8_cc between R1a and R1b, and R1b is R1a's mirror image about pnp8_cc's axis. The load's degeneration resistors and the mirror's degeneration of A and B are drawn as mirror pairs too. The pair and the mirror keep their pin trunks at their right side and pnp8_cc brings Q1 and Q2 out on two stacked metal3 bars, so a and b are drawn on the same layers but not as mirror images. In the extraction a carries 261.7 fF of wiring and b 219.0 fF, 17.8 % apart (doc/wiring.rst).

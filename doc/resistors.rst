@@ -73,4 +73,4 @@ Each mirror group's degeneration resistor holds units in inverse proportion to t
 Layout
 ------
 
-Each resistor cell is one row of units standing side by side at a 1.29 um pitch, joined in series alternately at their top and bottom heads, with two dummy units at each end tied to the ring. A joint that is a pin rises on metal2 past the P+ ring. The cells come from the dicts of r1, r2, string_low, string_trim and the four degeneration cells in cells/.
+Each resistor cell holds its units standing side by side at a 1.29 um pitch, joined in series alternately at their top and bottom heads, with two dummy units at each end of a row tied to the ring. r1, r2, string_low and the five degeneration cells fold their strings into seven to nine rows, and string_trim keeps one row at the trim tree's 2.2 um input pitch. A joint that is a pin leaves on metal2 past the P+ ring. The cells come from the dicts of r1, r2, string_low, string_trim and the five degeneration cells in cells/.
