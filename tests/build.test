@@ -14,7 +14,7 @@ foreach file {unknown_key.dict device_nokit.dict centroid_pattern.dict off_grid.
 
 # A name other than the file's is refused, since make looks for the file's name in the log
 set out [file join $scratch refused name_differs]
-lassign [build_into [case build/name_differs.dict] $out] code output
+lassign [build_into [case dict/name_differs.dict] $out] code output
 test build.refused.name_differs {
     list $code [regexp {tamematch: \S+name_differs.dict: key name: 'ring_other' differs from the file name 'name_differs'} $output] \
         [glob -nocomplain -directory $out *]
