@@ -571,6 +571,8 @@ Earlier changes made room for the faults and for the layout:
 
 On the packed floorplan the 1 ms ramp at fs_125 stalled under the trapezoidal rule, with nanosecond steps near 1 us where the supply is a few millivolts and the start-up stacks' inner nodes hang on leakage alone. One such run had not finished after 4.5 minutes. The start-up bench now runs its slow ramps with Gear integration and keeps the trapezoidal rule on the 1 us ramp, where Gear at the 2 us step limit moved the settle time at ss_27 from 30.2 to 38.7 us. At a 0.5 us limit the two rules read 30.7 and 31.0 us there. Gear's run at fs_125, 3.0 V and the 1 ms ramp took 110 s alone, so the bench's minutes went from 1.2 to 5.5. In the run of commit 8fa2dbc, eight runs at a time, the bench's 144 runs took 22.2 minutes, the slowest 84 s.
 
+The whole ``.ci/run`` of commit 7c3754d in a clean clone with an empty HOME, on two cores under ``taskset -c 0,1``, took 111.1 CPU minutes (6,474 s user and 191 s system) and 62.0 minutes, over the budget of 90 CPU minutes and the CI limit of 60 minutes. Its ``signoff run`` spent 41 minutes in the spec benches. The dc bench's 32 runs took 10.1 minutes against 6.0 on the fourteen-row layout, so the packed netlist is slower as a whole and not only on the start-up's slow ramps. One dc run at tt_27 and 3.6 V shows why in part. Its operating point needs true gmin stepping after dynamic gmin stepping fails, and it takes 18.6 s. Without the folded strings' 452 dummy resistors it takes 18.0 s, so the dummies are not the cause. We have not yet found which nodes hold up the operating point. The stacks' inner nodes, which hang on leakage alone, are the first suspect, as for the slow ramp.
+
 The bench minutes are about three times each bench's slowest run on a quiet machine, from single runs of the extracted netlist.
 
 Monte Carlo
