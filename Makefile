@@ -37,7 +37,9 @@ build/mag/bgr300.mag: $(MAGS) bgr/layout.tcl bgr/assemble.tcl bgr/floorplan.txt 
 
 # TESTS
 # signoff runs first, so the test count is the last line that make prints
-extracted: layout
+extracted: build/extracted/bgr300.spice
+
+build/extracted/bgr300.spice: build/mag/bgr300.mag
 	signoff extract signoff/bgr300.toml
 
 # The report is written before vref's settle budget is judged, and a missed budget exits 1

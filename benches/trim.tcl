@@ -1,7 +1,7 @@
-# The trim procedure inside one sample: a first run gives the untrimmed output and each bit's own
-# shift, the routine picks the code, and a second run reads the trimmed output, the untrimmed one
-# at 3.0 and 3.6 V, and repeats the untrimmed point, which must agree to 1 uV so the sample's
-# mismatch was the same in both.
+# The trim procedure inside one sample, in one ngspice session. A transient at 3.3 V through code
+# 32, codes 0 and 63 and each bit flipped gives the untrimmed output as its start op and each
+# bit's own shift. The routine then picks the code, and the session goes on to the trimmed output
+# and the untrimmed one at 3.0 and 3.6 V.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {figures pick run} {
@@ -10,30 +10,22 @@ foreach part {figures pick run} {
 set folder $env(SIGNOFF_DIR)
 
 if {[catch {
-    # FIRST RUN
-    # The untrimmed output is an op. The codes at 3.3 V, which leave the core where it is, come
-    # from one transient after it through code 32, codes 0 and 63 and each bit flipped.
     set codes {32 0 63}
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend codes [expr {32 ^ (1 << $bit)}]
     }
-    set first [trim::solve_and_step $folder first {{u32 3.3 32}} 3.3 $codes]
-    lassign $first v32 c32 v0 v63
-    set stepped_flips [lrange $first 4 end]
+    set follow [list tclsh [file join $root benches trim_follow.tcl]]
+    set values [trim::step_and_follow $folder trim 3.3 $codes $follow {code t3v0 t3v6 u32_3v0 u32_3v6}]
+    set stepped [lrange $values 0 9]
+    lassign [lrange $values 10 end] used t3v0 t3v6 v32_3v0 v32_3v6
 
-    # Each bit's shift is taken within the transient and added to the untrimmed op
-    set flips [lmap flip $stepped_flips {expr {$v32 + $flip - $c32}}]
-
-    # PICK AND SECOND RUN
-    set code [trim::pick $v32 $flips 300.0]
-    # The untrimmed output at 3.0 and 3.6 V is read here, where each op's trim inputs follow its
-    # supply
-    set second [trim::solve $folder second [list [list t3v0 3.0 $code] [list t3v6 3.6 $code] {u32 3.3 32} \
-        {u32_3v0 3.0 32} {u32_3v6 3.6 32}]]
-    lassign $second t3v0 t3v6 repeat v32_3v0 v32_3v6
-    if {abs($repeat - $v32) > 0.001} {
-        error "the second run's untrimmed output $repeat mV differs from the first run's $v32 mV by more than 1 uV"
+    # The code the session used must be the one the routine picks from its values
+    lassign [trim::pick_points $stepped 300.0] code
+    if {$used != $code} {
+        error "the session trimmed at code $used, but its values pick code $code"
     }
+    lassign $stepped v32 c32 v0 v63
+    set stepped_flips [lrange $stepped 4 end]
     lassign [trim::shift_error $v0 $v63 $c32 $stepped_flips] weight
 } message]} {
     puts stderr "trim: $message"

@@ -139,8 +139,10 @@ foreach name {settled short} {
 }
 
 # OPS AND STEPS IN ONE DECK
-# trim::solve_and_step must repeat trim::solve's ops, as the trim bench compares the two runs to
-# 1 uV, and its stepped codes must match one op per code within the 2 uV of the sweep.
+# The start op of trim::step_and_follow must repeat trim::solve's op, as the trim bench reads the
+# untrimmed output there, and its stepped codes must match one op per code within the 2 uV of the
+# sweep. The follow-on of the trim bench, run in the same session, must repeat trim::solve's ops
+# at the points it picked to 1 uV.
 proc sweep_with_paths {script} {
     global env sweep_folder sweep_netlist
     set saved [array get env SIGNOFF_*]
@@ -156,14 +158,25 @@ proc sweep_with_paths {script} {
 
 set sweep_points {{u32 3.3 32}}
 set sweep_codes_stepped {32 0 63 33 48}
+set sweep_codes_bench {32 0 63 33 34 36 40 48 0}
+set sweep_follow [list tclsh [file join [pwd] benches trim_follow.tcl]]
+set sweep_follow_names {code t3v0 t3v6 u32_3v0 u32_3v6}
 set sweep_runs(solve) [list [catch {sweep_with_paths {trim::solve $sweep_folder solve $sweep_points}} result] $result]
-set sweep_runs(stepped) [list [catch {sweep_with_paths {trim::solve_and_step $sweep_folder stepped $sweep_points 3.3 $sweep_codes_stepped}} result] $result]
+set sweep_runs(stepped) [list [catch {sweep_with_paths {trim::step_and_follow $sweep_folder stepped 3.3 $sweep_codes_stepped}} result] $result]
+set sweep_runs(follow) [list [catch {sweep_with_paths {trim::step_and_follow $sweep_folder follow 3.3 \
+    $sweep_codes_bench $sweep_follow $sweep_follow_names}} result] $result]
+if {[lindex $sweep_runs(follow) 0] == 0} {
+    set sweep_picked [lindex [trim::pick_points [lrange [lindex $sweep_runs(follow) 1] 0 9] 300.0] 1]
+    set sweep_runs(picked) [list [catch {sweep_with_paths {trim::solve $sweep_folder picked $sweep_picked}} result] $result]
+} else {
+    set sweep_runs(picked) $sweep_runs(follow)
+}
 
 proc sweep_ops_apart {} {
     set solved [sweep_result solve]
     set stepped [lrange [sweep_result stepped] 0 0]
     trim::numbers $solved 1 "op of trim::solve"
-    trim::numbers $stepped 1 "op of trim::solve_and_step"
+    trim::numbers $stepped 1 "start of trim::step_and_follow"
     set worst 0.0
     foreach a $solved b $stepped {
         set worst [expr {max($worst, abs($a - $b) * 1000)}]
@@ -181,13 +194,26 @@ proc sweep_steps_apart {} {
     return [expr {$worst <= 2.0 ? "steps agree" : "steps apart by [format %.3f $worst] uV"}]
 }
 
+proc sweep_follow_apart {} {
+    set followed [lrange [sweep_result follow] 11 end]
+    set solved [sweep_result picked]
+    trim::numbers $followed 4 "follow-on ops"
+    trim::numbers $solved 4 "ops of trim::solve"
+    set worst 0.0
+    foreach a $followed b $solved {
+        set worst [expr {max($worst, abs($a - $b) * 1000)}]
+    }
+    return [expr {$worst <= 1.0 ? "follow-on agrees" : "follow-on apart by [format %.3f $worst] uV"}]
+}
+
 test sweep.stepped.ops {sweep_ops_apart} {ops agree}
 test sweep.stepped.codes {sweep_steps_apart} {steps agree}
-test sweep.stepped.other_code {
-    sweep_with_paths {trim::solve_and_step $sweep_folder other {{u33 3.3 33}} 3.3 {32 0}}
-} {point u33 is at 3.3 V and code 33*} error
-test sweep.stepped.other_supply {
-    sweep_with_paths {trim::solve_and_step $sweep_folder other {{u32_3v0 3.0 32}} 3.3 {32 0}}
-} {point u32_3v0 is at 3.0 V and code 32*} error
+test sweep.follow.ops {sweep_follow_apart} {follow-on agrees}
+test sweep.follow.code {
+    expr {[lindex [sweep_result follow] 10] == [lindex [trim::pick_points [lrange [sweep_result follow] 0 9] 300.0] 0]}
+} 1
+test sweep.follow.failed {
+    sweep_with_paths {trim::step_and_follow $sweep_folder failed 3.3 {32 0} {tclsh none.tcl} {code}}
+} {ngspice on *failed.sp failed*} error
 test sweep.stepped.no_code {trim::code_steps 3.3 {} 40e-6 1e-7} {no code to solve} error
 test sweep.stepped.code_64 {trim::code_steps 3.3 {32 64} 40e-6 1e-7} {code 64 is not one of 0 to 63} error

@@ -1,3 +1,5 @@
+source tcl/trim/run.tcl
+
 # TRIM FIGURES
 
 # An ideal 64-code line from 270 mV in steps of 0.9 mV, and copies with one code moved
@@ -56,6 +58,18 @@ test trim.pick.half_below {trim::pick $v32 [flips_of $ideal] [expr {[lindex $ide
 test trim.pick.half_above {trim::pick $v32 [flips_of $ideal] [expr {[lindex $ideal 20] + 0.0005}]} 21
 test trim.pick.garbled {trim::pick $v32 {a b c d e f} 0.3} {*'a' is not a number} error
 test trim.pick.short_list {trim::pick $v32 {1 2 3} 0.3} {*3 values, not 6} error
+
+# The start op at 301 mV and a transient whose code 32 reads 0.5 mV lower, with binary shifts of
+# 1 mV. Code 31 flips every bit for -1 mV. With code 32 of the transient at 301 mV instead, the
+# shifts read 0.5 mV less each and code 32 stays nearest.
+set stepped {301.0 300.5 268.5 331.5 301.5 302.5 304.5 308.5 316.5 268.5}
+test trim.points.code {lindex [trim::pick_points $stepped 300.0] 0} 31
+test trim.points.list {lindex [trim::pick_points $stepped 300.0] 1} \
+    {{t3v0 3.0 31} {t3v6 3.6 31} {u32_3v0 3.0 32} {u32_3v6 3.6 32}}
+test trim.points.offset_used {lindex [trim::pick_points [lreplace $stepped 1 1 301.0] 300.0] 0} 32
+test trim.points.short {trim::pick_points [lrange $stepped 0 8] 300.0} {*9 values, not 10} error
+test trim.points.garbled {trim::pick_points [lreplace $stepped 3 3 nan] 300.0} {*'nan' is not a number} error
+test trim.op_lines.code_64 {trim::op_lines {{u64 3.3 64}}} {point u64: code 64 is not one of 0 to 63} error
 
 # Weights from codes 0, 63, 32 and the flips, as the trim bench measures them
 test trim.shift.ideal {expr {[lindex [trim::shift_error [lindex $ideal 0] [lindex $ideal 63] $v32 [flips_of $ideal]] 0] < 1e-9}} 1

@@ -31,6 +31,19 @@ proc trim::pick {v32 flips target} {
     return $best
 }
 
+# Code and follow-on points of the trim procedure from the start op and the transient through
+# codes 32, 0, 63 and each bit flipped. Each bit's shift is taken within the transient and added
+# to the start op. The untrimmed output at 3.0 and 3.6 V is read with the trimmed one, where each
+# op's trim inputs follow its supply.
+proc trim::pick_points {values target} {
+    numbers $values 10 "start op and outputs at codes 32, 0, 63 and each bit flipped"
+    set v32 [lindex $values 0]
+    set c32 [lindex $values 1]
+    set flips [lmap flip [lrange $values 4 end] {expr {$v32 + $flip - $c32}}]
+    set code [pick $v32 $flips $target]
+    return [list $code [list [list t3v0 3.0 $code] [list t3v6 3.6 $code] {u32_3v0 3.0 32} {u32_3v6 3.6 32}]]
+}
+
 # Largest error of a bit's own shift against its binary weight, in LSB of the 64-code span, with the bit
 proc trim::shift_error {v0 v63 v32 flips} {
     numbers [list $v0 $v63 $v32] 3 "outputs at codes 0, 63 and 32"

@@ -12,16 +12,25 @@ proc trim::solve {folder tag points} {
     for {set bit 0} {$bit < 6} {incr bit} {
         lappend lines "VTRIM$bit trim$bit 0 0"
     }
-    lappend lines .control
+    lappend lines .control {*}[op_lines $points]
+    return [run_deck $folder $tag $lines [lmap point $points {lindex $point 0}]]
+}
+
+# Control lines that set the supply and the trim inputs of each point and print its op
+proc trim::op_lines {points} {
+    set lines {}
     foreach point $points {
         lassign $point name vdd code
+        if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+            error "point $name: code $code is not one of 0 to 63"
+        }
         lappend lines "alter vdd dc = $vdd"
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
         }
         lappend lines op "let $name = v(vref) * 1000" "print $name"
     }
-    return [run_deck $folder $tag $lines [lmap point $points {lindex $point 0}]]
+    return $lines
 }
 
 # ngspice's notes go to stderr, apart, so they cannot split a printed value
@@ -54,28 +63,41 @@ proc trim::solve_codes {folder tag vdd codes {hold 40e-6} {edge 1e-7}} {
     return [run_deck $folder $tag $lines $names]
 }
 
-# Ops at a list of points {name vdd code}, all at the supply and the first code of the list that
-# follows, and then the transient through that list, in one run so the netlist is read once. The
-# deck keeps ngspice's default tolerances, since its ops must repeat those of trim::solve to 1 uV,
-# and at t = 0 its trim sources stand where trim::solve's dc sources would.
-proc trim::solve_and_step {folder tag points vdd codes {hold 40e-6} {edge 1e-7}} {
+# The transient through a list of codes at one supply, in mV, after the op it starts from, named
+# start. With a follow-on command, ngspice then runs it with a file of those values and the path
+# of a control script to write, and sources that script in the same session. The follow-on ops
+# thus see the same mismatch draw without a second parse of the netlist. The deck keeps ngspice's
+# default tolerances, since its start must repeat the op of trim::solve to 1 uV, and at t = 0 its
+# trim sources stand where trim::solve's dc sources would.
+proc trim::step_and_follow {folder tag vdd codes {follow {}} {follow_names {}} {hold 40e-6} {edge 1e-7}} {
     global env
     lassign [code_steps $vdd $codes $hold $edge] sources commands names
-    set lines [list "* bgr300 at [llength $points] points and [llength $codes] codes" \
+    set lines [list "* bgr300 at [llength $codes] codes" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" \
-        "VDD vdd 0 $vdd" "CLOAD vref 0 5p" {*}$sources .control]
-    set point_names {}
-    foreach point $points {
-        lassign $point name point_vdd code
-        if {$point_vdd != $vdd || $code != [lindex $codes 0]} {
-            error "point $name is at $point_vdd V and code $code, but the ops run at the transient's $vdd V and code [lindex $codes 0]"
+        "VDD vdd 0 $vdd" "CLOAD vref 0 5p" {*}$sources .control {*}$commands \
+        "let start = v(vref)\[0\] * 1000" "print start"]
+    set names [linsert $names 0 start]
+    if {[llength $follow] > 0} {
+        set values [file join $folder $tag.values]
+        set script [file join $folder $tag.follow]
+        file delete $values $script
+        set redirect >
+        foreach name $names {
+            lappend lines "print $name $redirect $values"
+            set redirect >>
         }
-        lappend lines op "let $name = v(vref) * 1000" "print $name"
-        lappend point_names $name
+        lappend lines "shell [join $follow] $values $script" "source $script"
     }
-    lappend lines {*}$commands
-    return [run_deck $folder $tag $lines [concat $point_names $names]]
+    return [run_deck $folder $tag $lines [concat $names $follow_names]]
+}
+
+# Control script of ops for trim::step_and_follow to source, with a value printed first
+proc trim::write_follow {path value_name value points} {
+    set lines [list *ng_script .control "let $value_name = $value" "print $value_name" {*}[op_lines $points] .endc]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 # Trim sources that step through the codes every hold, and the transient that reads each one. A
