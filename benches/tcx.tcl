@@ -1,6 +1,6 @@
-# Box temperature coefficient at code 32 at 3.0 and 3.6 V from eight operating points a supply, one
-# deck and one op from scratch a point, written apart from the tc bench. The two supplies of the
-# tc_box row are read in one run, so the bench takes no supply from its call.
+# Box temperature coefficient at code 32 at 3.0 and 3.6 V from eight operating points a supply,
+# one deck a supply and one op from scratch a point, written apart from the tc bench. The two
+# supplies of the tc_box row are read in one run, so the bench takes no supply from its call.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {run figures} {
@@ -12,10 +12,8 @@ set lines {}
 if {[catch {
     foreach vdd {3.0 3.6} {
         set tag [string map {. v} $vdd]
-        set volts {}
-        foreach celsius $temperatures {
-            lappend volts [crosscheck::point $env(SIGNOFF_DIR) t${tag}_$celsius $vdd 32 $celsius]
-        }
+        set points [lmap celsius $temperatures {list t${tag}_[string map {- m} $celsius] $vdd 32 $celsius}]
+        set volts [crosscheck::points $env(SIGNOFF_DIR) t$tag $points]
         foreach celsius $temperatures value $volts {
             lappend lines "vref_${tag}_[string map {- m} $celsius]_mv = [format %.5f $value]"
         }

@@ -165,11 +165,11 @@ We write the line break as `[format {%c.include } 10]` because xschem's property
 | dc | benches/dc.sp | vref_mv, idd_ua, core_ua, cs_margin_mv and load_margin_mv (second-stage headroom), line_mv, psrr_db_1k, noise_uvrms (tap t32 with the tree's thermal noise), noise_vref_uvrms (judged by no row), zout_kohm (output impedance at 1 Hz) |
 | tc | benches/tc.sp, operating points 16.5 C apart, each started from the one before | box_ppm over -40 to 125 C at code 32 |
 | startup | benches/startup.sp with benches/startup_post.tcl | settle_us, final_mv |
-| trim | benches/trim.tcl, two ngspice runs around the routine of tcl/trim/pick.tcl, the first with the supply points as ops and codes 32, 0, 63 and each bit flipped from one transient | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb, and shift0_mv to shift5_mv, each bit's own shift, judged by no row |
+| trim | benches/trim.tcl, one ngspice session: a transient at 3.3 V through codes 32, 0, 63 and each bit flipped, whose start op is the untrimmed output, then benches/trim_follow.tcl with the routine of tcl/trim/pick.tcl, called from the deck, and the ops at 3.0 and 3.6 V that it writes | untrimmed_mv, untrimmed_3v0_mv, untrimmed_3v6_mv, code, error_mv, weight_err_lsb, and shift0_mv to shift5_mv, each bit's own shift, judged by no row |
 | trimdnl | benches/trimdnl.tcl, all 64 codes from one transient with a 40 us hold a code | min_lsb, max_lsb |
 | loop | benches/loop.tcl, two ac runs on a copy of the netlist broken at the gate of cs_n (Middlebrook's double injection), with tcl/bench/loop.tcl | pm_deg (least over the unity crossings), gain_db (a minus b to the mirror gate at 0.1 Hz), and ugf_khz, crossings, stage1_db and stage2_db, judged by no row |
-| trimx | benches/trimx.tcl with tcl/crosscheck, one deck and one op from scratch for code 32 and for each single flip, sharing no code with the trim bench | code32_mv and shift0_mv to shift5_mv, judged by no row |
-| tcx | benches/tcx.tcl with tcl/crosscheck, one deck and one op from scratch at each of -40, -15, 0, 27, 55, 85, 110 and 125 C, at 3.0 and 3.6 V in one run | box_3v0_ppm, box_3v6_ppm and vref at each point, judged by no row |
+| trimx | benches/trimx.tcl with tcl/crosscheck, one deck with one op from scratch for code 32 and for each single flip, sharing no code with the trim bench | code32_mv and shift0_mv to shift5_mv, judged by no row |
+| tcx | benches/tcx.tcl with tcl/crosscheck, one deck a supply with one op from scratch at each of -40, -15, 0, 27, 55, 85, 110 and 125 C, at 3.0 and 3.6 V in one run | box_3v0_ppm, box_3v6_ppm and vref at each point, judged by no row |
 | release | benches/release.tcl, a closed-loop operating point and a slow transient ramp of the mirror gate, down past the operating point and back up, on a copy of the netlist where a bench source drives net gate, with tcl/bench/release.tcl | release_pct (Q1 current where start, read at startb turned over, falls through half the supply on the way down, in percent of the running Q1 current), engage_pct (where start rises again on the way up, judged by no limit), running_ua, running_start_v (the comparator's output at the operating point, judged by no row) |
 | loop_held | benches/loop.tcl held, the loop bench with start held at 1.5 V | the loop bench's figures, judged by no row |
 | dip | benches/dip.tcl, a supply dip from the corner's supply to 2.0 V and back after start-up | before_mv, lowest_mv, settle_us after the return, final_mv, judged by no row |
