@@ -572,9 +572,18 @@ Earlier changes made room for the faults and for the layout:
 
 On the packed floorplan the 1 ms ramp at fs_125 stalled under the trapezoidal rule, with nanosecond steps near 1 us where the supply is a few millivolts and the start-up stacks' inner nodes hang on leakage alone. One such run had not finished after 4.5 minutes. The start-up bench now runs its slow ramps with Gear integration and keeps the trapezoidal rule on the 1 us ramp, where Gear at the 2 us step limit moved the settle time at ss_27 from 30.2 to 38.7 us. At a 0.5 us limit the two rules read 30.7 and 31.0 us there. Gear's run at fs_125, 3.0 V and the 1 ms ramp took 110 s alone, so the bench's minutes went from 1.2 to 5.5. In the run of commit 8fa2dbc, eight runs at a time, the bench's 144 runs took 22.2 minutes, the slowest 84 s.
 
-The whole ``.ci/run`` of commit 7c3754d in a clean clone with an empty HOME, on two cores under ``taskset -c 0,1``, took 111.1 CPU minutes (6,474 s user and 191 s system) and 62.0 minutes, over the budget of 90 CPU minutes and the CI limit of 60 minutes. Its ``signoff run`` spent 41 minutes in the spec benches. The dc bench's 32 runs took 10.1 minutes against 6.0 on the fourteen-row layout, so the packed netlist is slower as a whole and not only on the start-up's slow ramps. One dc run at tt_27 and 3.6 V shows why in part. Its operating point needs true gmin stepping after dynamic gmin stepping fails, and it takes 18.6 s. Without the folded strings' 452 dummy resistors it takes 18.0 s, so the dummies are not the cause. We have not yet found which nodes hold up the operating point. The stacks' inner nodes, which hang on leakage alone, are the first suspect, as for the slow ramp.
+The whole ``.ci/run`` of commit 7c3754d in a clean clone with an empty HOME, on two cores under ``taskset -c 0,1``, took 111.1 CPU minutes (6,474 s user and 191 s system) and 62.0 minutes, over the budget of 90 CPU minutes and the CI limit of 60 minutes. Its dc bench took 10.1 minutes against 6.0 on the fourteen-row layout, so the packed netlist is slower as a whole and not only on the start-up's slow ramps. We found two causes by reading ngspice's own counts on single runs.
 
-The bench minutes are about three times each bench's slowest run on a quiet machine, from single runs of the extracted netlist.
+- Every operating point from scratch takes about 1,700 Newton iterations on both layouts, 1,683 on the packed one and 1,511 on the fourteen-row one of commit 80bb9e5 at tt_27 and 3.0 V. Dynamic gmin stepping stops at a gmin near 6.8 nS, where a shunt of that size on every node still holds the core at zero current and the off state ends in a fold, and true gmin stepping then finds the operating point. This is not new with the packed floorplan.
+- Each iteration costs more. The folded rows face each other head to head, 0.21 um apart, and the coupling between facing heads joins nodes of a string that lie far apart along it, so the matrix of a string becomes a mesh. KLU's fill-in grew from 10,198 to 29,125 entries, and that op took 2.70 s against 2.08 s on the fourteen-row layout. Removing the 2,685 coupling capacitors between resistor nodes that are not neighbours along a string, as a trial on a copy of the netlist only, brought the fill-in back to 9,080 and the op from 3.49 to 2.18 s, and a start-up run from 6.60 to 5.87 s. On the sparse solver, which the dc bench needs for its noise runs, the fill-in grew from 6,742 to 25,971 and the op took twice as long. The couplings are real, and a shield between facing heads would have to lie in poly, li1 and metal1 within the 0.21 um gap, so we keep them.
+
+The 452 dummy resistors of the folded strings are not a cause. Without them the dc run at tt_27 and 3.6 V took 18.0 s against 18.6 s, and a netlist took 2.15 s to read against 2.49 s. The dc bench cannot move its solves other than the noise runs to KLU. On KLU the seeded solves after the first failed at every 125 C corner, so it stays on the sparse solver.
+
+The stall of the 1 ms ramp at fs_125 lies in its first microseconds. At 0.5 us, with the supply at 1.5 mV, the inner nodes of inject_p's stack sit above the supply, up to 3.8 mV, with only leakage to bring them down. The first 3 us take 30,904 Newton iterations for 883 accepted points, 73 s under Gear and 81 s under the trapezoidal rule, so Gear does not remove the stall. Setting itl4, chgtol, abstol, vntol or trtol in the control block did not change the iteration count.
+
+The trim bench in one session and the independent benches in one deck a supply then brought the whole run back within its budget. The clean-clone ``.ci/run`` of commit a14880f, with an empty HOME and CI=true on two cores under ``taskset -c 0,1`` and nothing else on the machine, took 79.4 CPU minutes (4,622 s user and 142 s system) and 45.1 minutes. Its spec benches took 1,727 s and its faults 532 s. The same run of commit fc8eeec, before the independent benches' change, read 90.6 CPU minutes and 51.1 minutes while we ran other simulations on the other cores, so we do not take that figure as the bench's own.
+
+The bench minutes are about three times each bench's slowest run on a quiet machine, from single runs of the extracted netlist. The trim bench's went from 1.5 to 1.3 minutes with its run of 25 s, trimx's from 1.9 to 1.8 with 35 s and tcx's from 4.1 to 2.8 with 55 s.
 
 Monte Carlo
 -----------
