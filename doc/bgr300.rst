@@ -567,7 +567,7 @@ Earlier changes made room for the faults and for the layout:
 - The start-up bench gives the 1 ms ramp a step limit of 10 us, which took its run from about 10 s to about 5 s. A step limit of 3 or 4 us on the 1 us ramp moved its settle time by up to 3.4 us at three slow points, so that ramp keeps 2 us.
 - Every ngspice run reads the netlist in about 10 s, its kit models and 2,500 devices, and under signoff's HSPICE compatibility mode every op and every point of a dc sweep solves from scratch, in 1,200 to 2,000 Newton iterations. trimdnl's 64-code dc sweep took 4 CPU minutes a corner. It now reads the 64 codes from one transient with a 40 us hold a code, 12 time constants of vref. At tt_27 its values lie within 0.7 uV of the sweep's, and tests/sweep.test holds a stand-in of the string and tree to 2 uV against one op per code.
 - The trim bench read eleven ops in its first run. It now reads the untrimmed op and then codes 32, 0, 63 and each bit flipped from one transient in the same deck, and the untrimmed points at 3.0 and 3.6 V in the second run. Sample 37 at tt_27 gives the same untrimmed output, code and trimmed error as before and a bit-weight error of 0.1254 against 0.1234 LSB, in 22 s against 49 s.
-- The trim bench now runs in one ngspice session. The transient's start op is the untrimmed output, and the deck then calls benches/trim_follow.tcl, which picks the code from the values the deck wrote and writes the ops at 3.0 and 3.6 V for the deck to source. The second parse of the netlist, the separate untrimmed op and its repeat in the second run are gone, and the repeat's 1 uV check with them, since one session cannot change the mismatch draw. tests/sweep.test holds the start op to trim::solve's op and the follow-on ops to trim::solve's at the picked points, each to 1 uV, on the stand-in. In a ``signoff sim`` of the trim bench at tt_27, every figure of the 41 runs repeats the run of commit 8fa2dbc to the printed digits, and sample 1 alone took 25.3 s against 37 s.
+- The trim bench now runs in one ngspice session. The transient's start op is the untrimmed output, and the deck then calls benches/trim_follow.tcl, which picks the code from the values the deck wrote and writes the ops at 3.0 and 3.6 V for the deck to source. The second parse of the netlist, the separate untrimmed op and its repeat in the second run are gone, and the repeat's 1 uV check with them, since one session cannot change the mismatch draw. tests/sweep.test holds the start op and the follow-on ops at the picked points, each to 1 uV, to ops from scratch in a deck the test writes on the stand-in. In a ``signoff sim`` of the trim bench at tt_27, every figure of the 41 runs repeats the run of commit 8fa2dbc to the printed digits, and sample 1 alone took 25.3 s against 37 s.
 - Every simulation runs on KLU, which took 14 % off a start-up run. The dc bench goes back to the sparse solver, since the kit's noise analysis does not run under KLU.
 
 On the packed floorplan the 1 ms ramp at fs_125 stalled under the trapezoidal rule, with nanosecond steps near 1 us where the supply is a few millivolts and the start-up stacks' inner nodes hang on leakage alone. One such run had not finished after 4.5 minutes. The start-up bench now runs its slow ramps with Gear integration and keeps the trapezoidal rule on the 1 us ramp, where Gear at the 2 us step limit moved the settle time at ss_27 from 30.2 to 38.7 us. At a 0.5 us limit the two rules read 30.7 and 31.0 us there. Gear's run at fs_125, 3.0 V and the 1 ms ramp took 110 s alone, so the bench's minutes went from 1.2 to 5.5. In the run of commit 8fa2dbc, eight runs at a time, the bench's 144 runs took 22.2 minutes, the slowest 84 s.

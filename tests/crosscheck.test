@@ -63,7 +63,7 @@ test crosscheck.worst.garbled {crosscheck::worst_tc [list [tc_row {ff_27 at 3.0}
 test crosscheck.worst.nan {crosscheck::worst_tc [list [tc_row {ff_27 vdd=3.0} nan]]} {*'nan' is not a number} error
 test crosscheck.tc_at.hand {crosscheck::tc_at [list [tc_row {tt_27 vdd=3.0} 47.7] [tc_row {tt_27 vdd=3.6} 47.8]] tt_27 3.6} 47.8
 test crosscheck.tc_at.missing {crosscheck::tc_at [list [tc_row {tt_27 vdd=3.0} 47.7]] ff_27 3.0} {0 tc_box rows at ff_27 vdd=3.0, not 1} error
-test crosscheck.point.code {crosscheck::point build x 3.3 64 27} {code 64 is not one of 0 to 63} error
+test crosscheck.points.code {crosscheck::points build x {{code32 3.3 32 27} {code64 3.3 64 27}}} {code 64 is not one of 0 to 63} error
 
 # CROSSINGS
 source tcl/crosscheck/crossings.tcl

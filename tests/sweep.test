@@ -139,10 +139,11 @@ foreach name {settled short} {
 }
 
 # OPS AND STEPS IN ONE DECK
-# The start op of trim::step_and_follow must repeat trim::solve's op, as the trim bench reads the
-# untrimmed output there, and its stepped codes must match one op per code within the 2 uV of the
-# sweep. The follow-on of the trim bench, run in the same session, must repeat trim::solve's ops
-# at the points it picked to 1 uV.
+# The start op of trim::step_and_follow must repeat an op from scratch at code 32, as the trim
+# bench reads the untrimmed output there, and its stepped codes must match one op per code within
+# the 2 uV of the sweep. The follow-on of the trim bench, run in the same session, must repeat ops
+# from scratch at the points it picked to 1 uV. The ops come from a deck written here, like the
+# reference sweep's.
 proc sweep_with_paths {script} {
     global env sweep_folder sweep_netlist
     set saved [array get env SIGNOFF_*]
@@ -156,26 +157,65 @@ proc sweep_with_paths {script} {
     return $result
 }
 
-set sweep_points {{u32 3.3 32}}
+# Ops from scratch at a list of points {name vdd code}, each trim input at the point's supply or 0
+proc sweep_ops {tag points} {
+    global sweep_folder sweep_netlist
+    set lines [list "* bgr300 stand-in, one op a point" \
+        ".include [file join $sweep_folder header.spice]" ".include $sweep_netlist" \
+        "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" "VDD vdd 0 3.3" "CLOAD vref 0 5p"]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "VTRIM$bit trim$bit 0 0"
+    }
+    lappend lines .control
+    foreach point $points {
+        lassign $point name vdd code
+        lappend lines "alter vdd dc = $vdd"
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines op "let $name = v(vref) * 1000" "print $name"
+    }
+    lappend lines .endc .end
+    set deck [file join $sweep_folder $tag.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    close $handle
+    set output [file join $sweep_folder $tag.out]
+    if {[catch {exec ngspice -b $deck > $output 2> [file join $sweep_folder $tag.err]} message]} {
+        error "ngspice on $deck failed: $message"
+    }
+    return [trim::read_values $output [lmap point $points {lindex $point 0}]]
+}
+
 set sweep_codes_stepped {32 0 63 33 48}
 set sweep_codes_bench {32 0 63 33 34 36 40 48 0}
 set sweep_follow [list tclsh [file join [pwd] benches trim_follow.tcl]]
 set sweep_follow_names {code t3v0 t3v6 u32_3v0 u32_3v6}
-set sweep_runs(solve) [list [catch {sweep_with_paths {trim::solve $sweep_folder solve $sweep_points}} result] $result]
 set sweep_runs(stepped) [list [catch {sweep_with_paths {trim::step_and_follow $sweep_folder stepped 3.3 $sweep_codes_stepped}} result] $result]
 set sweep_runs(follow) [list [catch {sweep_with_paths {trim::step_and_follow $sweep_folder follow 3.3 \
     $sweep_codes_bench $sweep_follow $sweep_follow_names}} result] $result]
+
+# One deck of ops from scratch: code 32 at 3.3 V, then the points that the follow-on picked
+set sweep_points {{u32 3.3 32}}
 if {[lindex $sweep_runs(follow) 0] == 0} {
-    set sweep_picked [lindex [trim::pick_points [lrange [lindex $sweep_runs(follow) 1] 0 9] 300.0] 1]
-    set sweep_runs(picked) [list [catch {sweep_with_paths {trim::solve $sweep_folder picked $sweep_picked}} result] $result]
+    lappend sweep_points {*}[lindex [trim::pick_points [lrange [lindex $sweep_runs(follow) 1] 0 9] 300.0] 1]
+}
+set sweep_runs(ops) [list [catch {sweep_ops ops $sweep_points} result] $result]
+if {[lindex $sweep_runs(ops) 0] == 0} {
+    set sweep_runs(solve) [list 0 [lrange [lindex $sweep_runs(ops) 1] 0 0]]
+    set sweep_runs(picked) [list 0 [lrange [lindex $sweep_runs(ops) 1] 1 end]]
 } else {
+    set sweep_runs(solve) $sweep_runs(ops)
+    set sweep_runs(picked) $sweep_runs(ops)
+}
+if {[lindex $sweep_runs(follow) 0] != 0} {
     set sweep_runs(picked) $sweep_runs(follow)
 }
 
 proc sweep_ops_apart {} {
     set solved [sweep_result solve]
     set stepped [lrange [sweep_result stepped] 0 0]
-    trim::numbers $solved 1 "op of trim::solve"
+    trim::numbers $solved 1 "op from scratch"
     trim::numbers $stepped 1 "start of trim::step_and_follow"
     set worst 0.0
     foreach a $solved b $stepped {
@@ -198,7 +238,7 @@ proc sweep_follow_apart {} {
     set followed [lrange [sweep_result follow] 11 end]
     set solved [sweep_result picked]
     trim::numbers $followed 4 "follow-on ops"
-    trim::numbers $solved 4 "ops of trim::solve"
+    trim::numbers $solved 4 "ops from scratch"
     set worst 0.0
     foreach a $followed b $solved {
         set worst [expr {max($worst, abs($a - $b) * 1000)}]

@@ -46,10 +46,6 @@ proc crosscheck::points {folder tag points} {
     return [lmap name $names {printed $output $name}]
 }
 
-proc crosscheck::point {folder tag vdd code celsius} {
-    return [lindex [points $folder $tag [list [list vref_mv $vdd $code $celsius]]] 0]
-}
-
 # The one value that ngspice printed as NAME = VALUE in an output file
 proc crosscheck::printed {path name} {
     variable number

@@ -1,20 +1,4 @@
-# Solves bgr300 at a list of points in one ngspice run: each point is {name vdd code}, and the
-# output at each is printed in mV under its name. The header and netlist are signoff's.
-
 namespace eval trim {}
-
-proc trim::solve {folder tag points} {
-    global env
-    set lines [list "* bgr300 at [llength $points] points" \
-        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-        "X1 vdd 0 vref trim5 trim4 trim3 trim2 trim1 trim0 bgr300" \
-        "VDD vdd 0 3.3" "CLOAD vref 0 5p"]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        lappend lines "VTRIM$bit trim$bit 0 0"
-    }
-    lappend lines .control {*}[op_lines $points]
-    return [run_deck $folder $tag $lines [lmap point $points {lindex $point 0}]]
-}
 
 # Control lines that set the supply and the trim inputs of each point and print its op
 proc trim::op_lines {points} {
@@ -67,8 +51,8 @@ proc trim::solve_codes {folder tag vdd codes {hold 40e-6} {edge 1e-7}} {
 # start. With a follow-on command, ngspice then runs it with a file of those values and the path
 # of a control script to write, and sources that script in the same session. The follow-on ops
 # thus see the same mismatch draw without a second parse of the netlist. The deck keeps ngspice's
-# default tolerances, since its start must repeat the op of trim::solve to 1 uV, and at t = 0 its
-# trim sources stand where trim::solve's dc sources would.
+# default tolerances, since its start must repeat an op from scratch with dc trim sources to 1 uV,
+# and at t = 0 its trim sources stand where those dc sources would.
 proc trim::step_and_follow {folder tag vdd codes {follow {}} {follow_names {}} {hold 40e-6} {edge 1e-7}} {
     global env
     lassign [code_steps $vdd $codes $hold $edge] sources commands names
@@ -101,8 +85,7 @@ proc trim::write_follow {path value_name value points} {
 }
 
 # Trim sources that step through the codes every hold, and the transient that reads each one. A
-# dc source in series with a wave of the steps would let an op see trim::solve's sources at any
-# supply, but under signoff's compatibility mode the transient then stops at the first step with
+# dc source in series with a wave of the steps would let an op see dc trim sources at any supply, but under signoff's compatibility mode the transient then stops at the first step with
 # too small a time step, so each input is one wave from 0 to vdd.
 proc trim::code_steps {vdd codes hold edge} {
     if {[llength $codes] == 0} {
