@@ -444,7 +444,7 @@ A figure that moved by more than a tenth of its margin between the schematic and
 - startup_settle, 31.2 to 36.2 us at ff_rc_high_m40, 3.0 V and the 1 us ramp, and startup_settle_mismatch, 31.0 to 33.8 us. With its 8,561 wiring capacitors taken out of a copy of that run's extracted netlist, the point reads 33.3 us, so the wiring gives 2.9 us of the move and the rest of the extraction, where the devices carry the drain and source areas that the cells' subcircuits leave out, the other 2.1 us. The comparator that read R1a moved from 38.0 to 53.2 us, and Earlier start-up designs gives why.
 - loop_phase_margin, 83.1 to 80.4 degrees at ss_m40 and 3.0 V, and 78.4 degrees on the first layout, before replica_n and por_clamp moved beside the amplifier and took 62 fF off x. The wiring on gate and x does it, 788 and 638 fF of which 382 fF lies between the two. The loop bench on that netlist reads 88.3 degrees without the capacitors on those two nets and 83.6 degrees without any wiring capacitor.
 - untrimmed_sigma, 2.30 to 2.59 mV, and trimmed_error, 0.54 to -0.65 mV. The mismatch draw of a sample depends on the order of the devices in the netlist, and the extracted netlist numbers them anew. The first layout, before replica_n and por_clamp moved beside the amplifier, read 2.30 mV on its 40 samples, the schematic's figure to 0.03 %, yet its sample 37 read 304.28 mV untrimmed against 300.00 mV on the schematic. Moving two cells renumbered the devices again and gave 2.74 mV, the start-up cells of the fourteen-row layout gave 2.22 mV, and the packed floorplan gives 2.59 mV in the run of commit 8fa2dbc. The 40 samples are thus another draw each time, and the sample sigma of 40 draws spreads by about 11 % on its own.
-- line_regulation, 0.093 mV on the schematic, 0.097 mV on the fourteen-row layout and 0.188 mV at ff_125 and 3.0 V on the packed floorplan. The move is a tenth of the margin, and we have not yet edited a netlist to find its cause. The start-up stacks' inner nodes, which are now inside their cells with little capacitance and leak at 125 C, are the first suspect.
+- line_regulation, 0.093 mV on the schematic, 0.097 mV on the fourteen-row layout and 0.188 mV at ff_125 and 3.0 V on the packed floorplan. The move is the tolerance of the solve from scratch that starts the walk at ngspice's default tolerances, not the circuit.
 - release_point, 68.5 to 72.6 % on the schematic and 68.6 to 72.6 % after extraction, moved by under a point. On the 20 locked samples the spread widened from 62.3 to 80.3 % on the schematic to 56.4 to 80.2 % after extraction, since the extracted netlist numbers the devices anew and so draws other samples.
 
 The other rows moved by less than a tenth of their margin.

@@ -70,7 +70,7 @@ Specification
 
 Each row's worst figure after extraction, with the corner, supply, ramp or sample where it falls, from ``signoff run -j 8`` at commit 8fa2dbc, on the packed floorplan. benches/datasheet.py wrote the table from that run's spec/table.md, and a row takes the specification's words for it where the specification gives them. ``make datasheet_check``, in ``make test``, fails when the last ``signoff run`` gives any other figure or row.
 
-Every binding row is met. Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending. The over-temperature rows are not measured, since ot is not built yet, and stand in signoff/pending too.
+Every binding row is met. The temperature coefficient is swept at the five process corners with typical resistors and capacitors and without mismatch. High resistors and capacitors raise it, and mismatch spreads it. The line-regulation figure holds the error of the solve from scratch that starts the supply walk at ngspice's default tolerances, so it is an upper bound. Stretch rows gate nothing. The supply rejection, the noise and the area miss theirs, and the amplifier gain misses the goal set on its row, which stands in signoff/pending. The over-temperature rows are not measured, since ot is not built yet, and stand in signoff/pending too.
 
 The noise row is read at tap t32 under the trim tree, with the tree's thermal noise at 16.4 kOhm and 398 K added in power. In the ``signoff run -j 8`` at commit 8fa2dbc it read 51.3 uV rms at worst, at sf_m40 and 3.6 V, and missed its stretch limit. The kit's noise analysis reads low or nan through a fully-on nfet_g5v0d10v5, and six lie in series between the tap and vref. The direct reading at vref is therefore not a valid figure, so the dc bench prints it apart, judged by no row, and we give no figure for it.
 

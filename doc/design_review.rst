@@ -118,6 +118,12 @@ Findings of the design review
      - low
      - The plan says so, and start at the operating point is recorded on the samples.
      - The release bench prints start at the operating point as running_start_v, and ``make release_samples`` reports its largest value at each corner and supply. It read at most 0.124 V on the 80 runs after extraction, so the bypass is off.
+   * - documents
+     - Two datasheet figures claimed more than their runs.
+     - The TC sweep had typical passives and no mismatch. The line walk's first solve kept ngspice's default tolerance.
+     - low
+     - The datasheet says both.
+     - doc/datasheet.rst, Specification.
    * - cycle
      - The first schematic relaxed without end on the 1 us ramp.
      - While vdd rose x floated up through the Miller capacitor, cs_n held the mirror gate 1.3 V below vdd and the core overshot to 256 uA. The first stage then drove x to ground, the core decayed to zero in 10 to 15 us, and the 4/1 pull switch started the next overshoot. startup_settle missed at 30 of 60 corner points and every mismatch sample.
